@@ -95,8 +95,8 @@ def osc(folder):
 def pushing(folder):
     meta = read_meta(folder)
     rails, freqs = [], []
-    for path in sorted(folder.glob("pushing_*.txt")):
-        rail = float(path.stem.split("_")[1])
+    for path in sorted(folder.glob("pushing_*")):
+        rail = float(path.name.split("_", 1)[1])
         time, vout = measure.load_wrdata(path, count=1)
         freq = measure.frequency(time, vout, time[-1] - 2 * SETTLED_WINDOW, time[-1])
         print(f"note: {rail:.2f} V: {freq / 1e6:.4f} MHz")
@@ -114,7 +114,11 @@ def detuned(folder):
     stop = time[-1]
     keep = time >= stop - SETTLED_WINDOW
     peak = float(np.max(np.abs(vout[keep] - vout[keep].mean())))
-    return {"out_dbm": float(measure.dbm(max(peak, 1e-9), LOAD_OHM))}
+    ends, env = measure.envelope(time, vout, 6e9)
+    late = env[ends >= stop - 100e-9]
+    window = max(1, late.size // 10)
+    growth = 20 * np.log10(late[-window:].mean() / late[:window].mean())
+    return {"out_dbm": float(measure.dbm(max(peak, 1e-9), LOAD_OHM)), "growth_db_per_100ns": float(growth)}
 
 
 def core_port(folder):

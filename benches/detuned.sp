@@ -12,7 +12,7 @@ ven ven 0 pwl(0 0 30n 0 30.1n {vdd})
 set num_threads=1
 save v(load) v(loadn)
 * a 2 ps step resolves any tone up to 25 GHz; only the level is judged here
-tran 2p 300n 0 2p
+tran 2p 500n 0 2p
 let vout = v(load) - v(loadn)
 wrdata detuned.txt vout
 .endc

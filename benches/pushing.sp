@@ -17,7 +17,7 @@ foreach rail 2.7 3.0 3.3 3.6
   alter ven dc = $rail
   tran 1p 140n 90n 1p
   let vout = v(load) - v(loadn)
-  wrdata pushing_$rail.txt vout
+  wrdata pushing_$rail vout
   destroy all
 end
 echo "fres_hz = $&fres" > meta.txt

@@ -43,7 +43,37 @@ the loop-gain bench breaks the loop between VCC and VS. aco_top ties VS to VCC.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematics (no layout yet), made by `signoff run signoff/aco.toml` unless a row says
+otherwise; "tt" is 3.3 V, 27 C. The other corners are listed in signoff/pending with their figures.
+
+| figure | limit | value | run, corner |
+|---|---|---|---|
+| whole macro oscillates from power-up (function_tt) | 1 | 1 (met) | startup, tt |
+| start-up, within 1 dB of final from EN | 200 ns | 274 ns (unmet) | startup, tt |
+| start-up with the kick disabled (kick HBT base tied to VSSC) | | 277 ns | `signoff sim ... startup --corner tt` on a copy with the kick HBT's base on VSSC |
+| frequency error | 1000 ppm | 580 ppm (low) | osc, tt |
+| output power into 50 ohm | -8 dBm | -0.6 dBm | osc, tt |
+| supply pushing, worst neighbour slope over 2.7 to 3.6 V | 1 MHz/V | 0.014 MHz/V | pushing, tt |
+| supply power | 63 mW | 56.8 mW | osc, tt |
+| second harmonic (stretch) | -25 dBc | -14.4 dBc | osc, tt |
+| highest mean VCE of any npn13G2 | 1.6 V | 1.36 V (kick HBT, off) | osc, tt |
+| core VCE peak, settled | | 1.71 V | osc, tt |
+| core base current, settled | | 12.1 uA (forward) | osc, tt |
+| VCC peak from enable (vcc_peak_v) | | 2.16 V: 6 GHz ripple once oscillating; 2.016 V at enable, before the oscillation | startup, tt (the second figure read from the same run's waveform) |
+| core VCE peak from enable (vce_peak_v) | | 1.70 V | startup, tt |
+| LDO phase margin, loaded by the core | 45 deg | 91.5 deg at 44 MHz | ldo_loop, tt |
+| LDO rejection at 1 MHz | | -32.9 dB | ldo_loop, tt |
+| core current mismatch, sigma/mean | 0.02 | 0.0072 | bias_mm, tt, 30 samples |
+| device resistance at the line at 6 GHz | | -34.0 ohm, X -0.1 ohm | core_port, tt |
+| small-signal loop gain at resonance | 2 (own row) | 2.63 | core_port, tt |
+
+![start-up at tt](docs/startup_tt.png)
+
+The plot is made by docs/plot_startup.py from the two start-up runs at tt named in the table (with the kick,
+and with it disabled); VCC is read against the board ground, so it carries the ground wires' 6 GHz bounce.
+The kick adds only 3 ns: its 280 ps current pulse carries little charge at 6 GHz, so start-up grows from the
+thermal floor set by the seeded noise sources in both runs. The model rows (supply spur, phase noise, model
+agreement) have no bench yet.
 
 ## Commands
 

@@ -34,6 +34,29 @@ Each note gives the cause and the fix. Figures name the run that showed them.
 - **Gear integration pulled the oscillation 360 ppm low** against trapezoidal at a 1 ps step (core transient
   at tt), and damps a Q of 1000 noticeably. Fix: trapezoidal integration in every RF bench.
 
+- **KLU lost the operating point of the enabled macro** (osc at tt after the core's capacitors changed). Fix: the
+  default solver in the osc and pushing decks, which start from an operating point; KLU stays in the decks
+  that start from a ramped supply.
+- **A 60 mA start burst overdrove the buffer** and ngspice stopped with "timestep too small" (osc at tt). Fix:
+  30 mA, which starts the resonator just below its final amplitude. At fast_cold the 30 mA burst still stops
+  the run (listed in signoff/pending).
+- **The pushing deck wrote one file for four rails:** ngspice read `$rail.txt` as a variable named `rail.txt`.
+  Fix: file names without a suffix.
+- **The detuned run was too short to judge.** At 300 ns the tt output was -44 dBm and passed the -40 dBm row,
+  but it was growing 9 dB per 100 ns. Fix: 500 ns and a printed growth rate; the oscillator follows the 5%
+  detuned resonator at tt (listed in signoff/pending).
+
+## Corners (first whole run)
+
+- **Loop gain below 2 away from tt** (core_port at slow_cold, slow_hot and fast_cold: 1.10, 0.96, 1.37).
+  R_dev itself stays between -22 and -48 ohm, but the 1.75 nH base wire (+-20%) and the MIMs (+-10%) move the
+  reactance at 6 GHz by up to 38 ohm, and a reactance at the line lowers the reflection gain. Not fixed yet: a
+  smaller device reactance (a larger share of it tuned on chip or on the board, where the tolerance is tighter)
+  is the next step.
+- **LDO in dropout at 2.7 V.** At the slow corners the 2.0 V rail sags to 1.7 V and the rejection at 1 MHz is
+  +5 dB (ldo_loop, startup). The rail was raised from 1.5 to 2.0 V for the core's emitter resistor after the
+  LDO was sized. Not fixed yet.
+
 ## Blocks (first cuts)
 
 - **aco_buf:** a 720 um cascode had a low fT and gave -8.1 dBm. Fix: 440 um with a 15 ohm bypassed part of the
