@@ -1,0 +1,42 @@
+import numpy as np
+import pytest
+
+from aco import post
+from aco.measure import WaveformError
+
+
+def write_port(folder, freq, resistance, reactance, fres=6e9):
+    np.savetxt(folder / "port.txt", np.column_stack([freq, resistance, freq, reactance]))
+    (folder / "meta.txt").write_text(f"fres_hz = {fres}\n")
+
+
+def test_core_port_known_device(tmp_path):
+    # -30 ohm flat, reactance crossing zero at 6 GHz: G = 0.5 x |(-80)/(20)| = 2
+    freq = np.linspace(1e9, 20e9, 1901)
+    write_port(tmp_path, freq, -30 + 0 * freq, (freq - 6e9) * 1e-8)
+    figures = post.core_port(tmp_path)
+    assert figures["r_dev_ohm"] == pytest.approx(-30)
+    assert figures["x_dev_ohm"] == pytest.approx(0, abs=1e-9)
+    assert figures["g_start"] == pytest.approx(2.0)
+    assert figures["r_dev_worst_ohm"] == pytest.approx(-30)
+
+
+def test_core_port_picks_most_negative_crossing_in_both_orders(tmp_path):
+    freq = np.linspace(1e9, 20e9, 1901)
+    reactance = np.sin(2 * np.pi * (freq - 6e9) / 8e9)  # zeros at 6, 10, 14 and 18 GHz
+    for resistance in (-20 - 20 * (freq > 12e9), -40 + 20 * (freq > 12e9)):
+        write_port(tmp_path, freq, resistance, reactance)
+        assert post.core_port(tmp_path)["r_dev_worst_ohm"] == pytest.approx(-40)
+
+
+def test_core_port_refuses_a_reactance_without_zero(tmp_path):
+    freq = np.linspace(1e9, 20e9, 100)
+    write_port(tmp_path, freq, -30 + 0 * freq, 10 + 0 * freq)
+    with pytest.raises(WaveformError):
+        post.core_port(tmp_path)
+
+
+def test_meta_refuses_unparsed_line(tmp_path):
+    (tmp_path / "meta.txt").write_text("fres_hz 6e9\n")
+    with pytest.raises(WaveformError):
+        post.read_meta(tmp_path)

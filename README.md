@@ -66,6 +66,7 @@ otherwise; "tt" is 3.3 V, 27 C. The other corners are listed in signoff/pending 
 | core current mismatch, sigma/mean | 0.02 | 0.0072 | bias_mm, tt, 30 samples |
 | device resistance at the line at 6 GHz | | -34.0 ohm, X -0.1 ohm | core_port, tt |
 | small-signal loop gain at resonance | 2 (own row) | 2.63 | core_port, tt |
+| output with the resonator 5% off (own row) | -40 dBm | -15.9 dBm: follows the resonator to 6.29 GHz (unmet) | detuned, tt |
 
 ![start-up at tt](docs/startup_tt.png)
 
