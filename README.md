@@ -72,7 +72,7 @@ otherwise; "tt" is 3.3 V, 27 C. The other corners are listed in signoff/pending 
 
 The plot is made by docs/plot_startup.py from the two start-up runs at tt named in the table (with the kick,
 and with it disabled); VCC is read against the board ground, so it carries the ground wires' 6 GHz bounce.
-The kick adds only 3 ns: its 280 ps current pulse carries little charge at 6 GHz, so start-up grows from the
+The kick adds only 3 ns: its current pulse, some hundreds of ps wide, carries little charge at 6 GHz, so start-up grows from the
 thermal floor set by the seeded noise sources in both runs. The model rows (supply spur, phase noise, model
 agreement) have no bench yet.
 

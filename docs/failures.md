@@ -17,8 +17,8 @@ Each note gives the cause and the fix. Figures name the run that showed them.
   by the LDO's 30 pF to VSS. The sensitivity is noted for layout.
 - **Kick too weak.** A two-stage inverter into 0.1 pF gave a 600 ps edge and no base current. Four tapered
   stages give a 170 ps edge and a 36 mA pulse in the kick HBT, but the pulse is some 280 ps wide and its charge
-  at 6 GHz is small: in the tt start-up run the kick raised the output from 0.2 to 0.3 mV only. Open: see
-  signoff/pending.
+  at 6 GHz is small. The final core uses one emitter for the kick HBT (a lighter load on B); start-up at tt is
+  274 ns with the kick and 277 ns without it. Open: see signoff/pending.
 
 ## Benches
 
