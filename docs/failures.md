@@ -1,6 +1,8 @@
 # Design failures
 
-Each note gives the cause and the fix. Figures name the run that showed them.
+Each note gives the cause and the fix. Figures name the run that showed them. Where a note says "one-port AC
+at tt" or "core transient at tt", the run was an exploration deck around the core alone, with ideal VCC and
+VB sources, that was not kept in the project; every other figure comes from a bench of signoff/aco.toml.
 
 ## Core
 
