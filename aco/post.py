@@ -80,7 +80,7 @@ def osc(folder):
     start = stop - 2 * SETTLED_WINDOW
     figures = tone(time, vout, start, stop, meta["fres_hz"])
     figures.pop("freq_hz")
-    ends, env = measure.envelope(time, vout, 6e9)
+    ends, env = measure.envelope(time, vout, meta["fres_hz"])
     late = env[ends >= start]
     figures["amp_drift_db"] = float(20 * np.log10(late[-1] / late[0]))
     keep = time >= start
@@ -110,11 +110,12 @@ def pushing(folder):
 
 
 def detuned(folder):
+    meta = read_meta(folder)
     time, vout = measure.load_wrdata(folder / "detuned.txt", count=1)
     stop = time[-1]
     keep = time >= stop - SETTLED_WINDOW
     peak = float(np.max(np.abs(vout[keep] - vout[keep].mean())))
-    ends, env = measure.envelope(time, vout, 6e9)
+    ends, env = measure.envelope(time, vout, meta["fdr_hz"])
     late = env[ends >= stop - 100e-9]
     window = max(1, late.size // 10)
     growth = 20 * np.log10(late[-window:].mean() / late[:window].mean())

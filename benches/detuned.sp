@@ -15,5 +15,6 @@ save v(load) v(loadn)
 tran 2p 500n 0 2p
 let vout = v(load) - v(loadn)
 wrdata detuned.txt vout
+echo "fdr_hz = $&fdr" > meta.txt
 .endc
 .end
