@@ -11,8 +11,7 @@ from aco import measure
 
 SETTLED_WINDOW = 20e-9  # settled window at the end of each run
 LOAD_OHM = 50.0
-# the resonator at the base at resonance: 2500 / (50 + 100) = 16.7 ohm, a reflection of 0.5
-GAMMA_RES = 0.5
+LOADED_Q = 500.0  # the resonator on its line: Q0 1000, coupling 1
 
 
 def read_meta(folder):
@@ -72,23 +71,28 @@ def startup(folder):
 
 def osc(folder):
     meta = read_meta(folder)
-    columns = measure.load_wrdata(folder / "osc.txt", count=9)
-    time, vout, isup = columns[:3]
-    vce_core, *vce_other = columns[3:9]
-    ib_core = columns[9]
+    (time, vout, isup, vce_core, vce_buf, vce_ref, vce_copy, vce_refbuf,
+     ib_core, ic_core, vcc, iref_pin) = measure.load_wrdata(folder / "osc.txt", count=11)
     stop = time[-1]
     start = stop - 2 * SETTLED_WINDOW
     figures = tone(time, vout, start, stop, meta["fres_hz"])
-    figures.pop("freq_hz")
+    offset = (figures.pop("freq_hz") - meta["fres_hz"]) / meta["fres_hz"]
+    figures["freq_offset_ppm"] = offset * 1e6
+    figures["loop_phase_deg"] = float(np.degrees(np.arctan(2 * LOADED_Q * offset)))
     ends, env = measure.envelope(time, vout, meta["fres_hz"])
     late = env[ends >= start]
     figures["amp_drift_db"] = float(20 * np.log10(late[-1] / late[0]))
     keep = time >= start
     figures["power_mw"] = meta["vdd_v"] * float(isup[keep].mean()) * 1e3
-    means = [float(v[keep].mean()) for v in [vce_core, *vce_other]]
+    means = [float(v[keep].mean()) for v in (vce_core, vce_buf, vce_ref, vce_copy, vce_refbuf)]
     figures["vce_max_v"] = measure.worst(means, "max")
+    figures["vce_core_v"] = means[0]
     figures["vce_peak_v"] = float(vce_core[keep].max())
+    figures["vce_min_v"] = float(vce_core[keep].min())
     figures["ib_core_ua"] = float(ib_core[keep].mean()) * 1e6
+    figures["icore_ma"] = float(ic_core[keep].mean()) * 1e3
+    figures["vcc_v"] = float(vcc[keep].mean())
+    figures["iref_pin_v"] = float(iref_pin[keep].mean())
     return figures
 
 
@@ -109,44 +113,70 @@ def pushing(folder):
                                                    for f in freqs], "max")}
 
 
+def quiet_level(time, vout):
+    """Peak output in the last settled window, in dBm (a floor of 1 nV keeps silence finite)."""
+    keep = time >= time[-1] - SETTLED_WINDOW
+    peak = float(np.max(np.abs(vout[keep] - vout[keep].mean())))
+    return float(measure.dbm(max(peak, 1e-9), LOAD_OHM))
+
+
 def detuned(folder):
+    """How the oscillation follows a resonator moved off fres."""
     meta = read_meta(folder)
     time, vout = measure.load_wrdata(folder / "detuned.txt", count=1)
-    stop = time[-1]
-    keep = time >= stop - SETTLED_WINDOW
-    peak = float(np.max(np.abs(vout[keep] - vout[keep].mean())))
-    ends, env = measure.envelope(time, vout, meta["fdr_hz"])
-    late = env[ends >= stop - 100e-9]
-    window = max(1, late.size // 10)
-    growth = 20 * np.log10(late[-window:].mean() / late[:window].mean())
-    return {"out_dbm": float(measure.dbm(max(peak, 1e-9), LOAD_OHM)), "growth_db_per_100ns": float(growth)}
+    figures = {"out_dbm": quiet_level(time, vout)}
+    try:
+        result = tone(time, vout, time[-1] - 2 * SETTLED_WINDOW, time[-1], meta["fdr_hz"])
+    except measure.WaveformError as err:
+        print(f"note: no tone at the output ({err})")
+        return figures
+    figures["follow_error_ppm"] = result["freq_error_ppm"]
+    figures["freq_shift_pct"] = (result["freq_hz"] - meta["fres_hz"]) / meta["fres_hz"] * 100
+    return figures
+
+
+def no_resonator(folder):
+    """Output level with the line ending in 50 ohm, and the core current that shows the core is on."""
+    time, vout, ic_core = measure.load_wrdata(folder / "no_resonator.txt", count=2)
+    keep = time >= time[-1] - SETTLED_WINDOW
+    return {"out_dbm": quiet_level(time, vout), "icore_ma": float(ic_core[keep].mean()) * 1e3}
+
+
+def reflection(z, reference=50.0):
+    return (z - reference) / (z + reference)
 
 
 def core_port(folder):
-    """Device impedance at the line: R and G at the resonance, and R wherever X crosses zero."""
+    """Device and resonator one-ports at the line: start gain at the resonance, R wherever X_dev crosses zero."""
     meta = read_meta(folder)
     path = folder / "port.txt"
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as err:
         raise measure.WaveformError(f"{path}: unreadable ({err})") from err
-    if data.shape[1] != 4 or data.shape[0] < 16:
-        raise measure.WaveformError(f"{path}: expected frequency/R and frequency/X pairs")
-    freq, resistance, reactance = data[:, 0], data[:, 1], data[:, 3]
-    measure.check(freq, resistance, reactance)
-    z = np.interp(meta["fres_hz"], freq, resistance) + 1j * np.interp(meta["fres_hz"], freq, reactance)
-    gamma = (z - 50) / (z + 50)
-    crossing = np.nonzero(np.sign(reactance[:-1]) != np.sign(reactance[1:]))[0]
+    if data.shape[1] != 8 or data.shape[0] < 16:
+        raise measure.WaveformError(f"{path}: expected frequency/value pairs of R and X, device and resonator")
+    freq = data[:, 0]
+    r_dev, x_dev, r_res, x_res = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    measure.check(freq, r_dev, x_dev, r_res, x_res)
+    fres = meta["fres_hz"]
+    if not freq[0] < fres < freq[-1]:
+        raise measure.WaveformError("the resonance lies outside the swept band")
+    z_dev = np.interp(fres, freq, r_dev) + 1j * np.interp(fres, freq, x_dev)
+    z_res = np.interp(fres, freq, r_res) + 1j * np.interp(fres, freq, x_res)
+    loop = reflection(z_dev) * reflection(z_res)
+    crossing = np.nonzero(np.sign(x_dev[:-1]) != np.sign(x_dev[1:]))[0]
     if crossing.size == 0:
         raise measure.WaveformError("the device reactance never crosses zero")
-    share = reactance[crossing] / (reactance[crossing] - reactance[crossing + 1])
-    at_zero = resistance[crossing] + share * (resistance[crossing + 1] - resistance[crossing])
-    return {"r_dev_ohm": float(z.real), "x_dev_ohm": float(z.imag),
-            "g_start": float(abs(gamma) * GAMMA_RES),
-            "r_dev_worst_ohm": measure.worst(at_zero, "min")}
+    share = x_dev[crossing] / (x_dev[crossing] - x_dev[crossing + 1])
+    at_zero = r_dev[crossing] + share * (r_dev[crossing + 1] - r_dev[crossing])
+    return {"r_dev_ohm": float(z_dev.real), "x_dev_ohm": float(z_dev.imag),
+            "g_dev": float(abs(reflection(z_dev))), "loop_phase_deg": float(np.degrees(np.angle(loop))),
+            "g_start": float(loop.real), "r_dev_worst_ohm": measure.worst(at_zero, "min")}
 
 
-BENCHES = {"core_port": core_port, "startup": startup, "osc": osc, "pushing": pushing, "detuned": detuned}
+BENCHES = {"core_port": core_port, "startup": startup, "osc": osc, "pushing": pushing, "detuned": detuned,
+           "no_resonator": no_resonator}
 
 
 def main(argv=None):

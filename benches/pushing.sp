@@ -1,8 +1,9 @@
 AreaCoreOscillator supply pushing: the 3.3 V rail at 2.7, 3.0, 3.3 and 3.6 V in one run
-.param detune=1
+.param detune=1 with_dr=1
 .include $ROOT/spice/aco_top.spice
 .include $ROOT/benches/board.inc
 .include $ROOT/benches/burst.inc
+xres line resonator
 * the default solver: with KLU the operating point of the enabled macro does not converge
 .options method=trap
 

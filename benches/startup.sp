@@ -1,7 +1,8 @@
 AreaCoreOscillator start-up: ramped supply, then EN
-.param detune=1
+.param detune=1 with_dr=1
 .include $ROOT/spice/aco_top.spice
 .include $ROOT/benches/board.inc
+xres line resonator
 * KLU: about 1.5 times faster here; no .noise in this deck
 .options method=trap klu
 

@@ -1,3 +1,9 @@
 * Bond wires of the package, each scaled by the corner parameter bondwire (tolerance +-20%).
-* The base wire also tunes out the core's capacitive reactance at 6 GHz.
-.param lbase=1.75n lout=1n lvdd=1n lvss=0.3n lvssc=0.1n
+* The base has two wires in parallel: the shortest, so that its tolerance moves the device
+* reactance least; the printed series line on the board carries the rest of the inductance.
+.param lbase=0.6n lout=1n lvdd=1n lvss=0.3n lvssc=0.1n
+
+* APPLICATION VALUES (board, not toleranced by bondwire)
+* lprint: printed series line between the base wires and th1, a short high-impedance trace
+* th1_deg: electrical length of th1 at 6 GHz, beyond the quarter wave it rotates the loop phase
+.param lprint=1.85n th1_deg=87.5

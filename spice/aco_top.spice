@@ -1,9 +1,10 @@
 * AreaCoreOscillator macro: the four blocks and the pad loads
-.subckt aco_top VDD VSS VSSC EN IREF RES OUT
+* T0, T1: the core's reactance trim code, strapped on the board
+.subckt aco_top VDD VSS VSSC EN IREF RES OUT T0 T1
 xbias VDD VSS EN IREF VB VBUF VCAS VREF IBL aco_bias
 * the LDO senses the rail at the core
 xldo VDD VSS EN VREF IBL VCC VCC aco_ldo
-xcore RES C VCC VB VSSC EN aco_core
+xcore RES C VCC VB VSSC T0 T1 aco_core
 xbuf VDD VSS C VBUF VCAS OUT aco_buf
 
 * PAD AND ROUTE LOADS

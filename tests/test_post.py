@@ -5,20 +5,35 @@ from aco import post
 from aco.measure import WaveformError
 
 
-def write_port(folder, freq, resistance, reactance, fres=6e9):
-    np.savetxt(folder / "port.txt", np.column_stack([freq, resistance, freq, reactance]))
+def write_port(folder, freq, resistance, reactance, fres=6e9, resonator=16.67):
+    # the resonator at the line: a quarter wave onto 50 ohm plus the DR's 100 ohm gives 2500/150 ohm
+    res = np.broadcast_to(np.asarray(resonator, dtype=complex), freq.shape)
+    np.savetxt(folder / "port.txt", np.column_stack([freq, resistance, freq, reactance, freq, res.real, freq, res.imag]))
     (folder / "meta.txt").write_text(f"fres_hz = {fres}\n")
 
 
 def test_core_port_known_device(tmp_path):
-    # -30 ohm flat, reactance crossing zero at 6 GHz: G = 0.5 x |(-80)/(20)| = 2
+    # -30 ohm flat, reactance crossing zero at 6 GHz: G = 0.5 x |(-80)/(20)| = 2, in phase
     freq = np.linspace(1e9, 20e9, 1901)
-    write_port(tmp_path, freq, -30 + 0 * freq, (freq - 6e9) * 1e-8)
+    write_port(tmp_path, freq, -30 + 0 * freq, (freq - 6e9) * 1e-8, resonator=2500 / 150)
     figures = post.core_port(tmp_path)
     assert figures["r_dev_ohm"] == pytest.approx(-30)
     assert figures["x_dev_ohm"] == pytest.approx(0, abs=1e-9)
-    assert figures["g_start"] == pytest.approx(2.0)
+    assert figures["g_dev"] == pytest.approx(4.0)
+    assert figures["g_start"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["loop_phase_deg"] == pytest.approx(0, abs=0.1)
     assert figures["r_dev_worst_ohm"] == pytest.approx(-30)
+
+
+def test_core_port_start_gain_counts_the_loop_phase(tmp_path):
+    # the resonator's reflection turned by 60 degrees halves the start gain, and its sign is kept
+    freq = np.linspace(1e9, 20e9, 1901)
+    for turn, gain in ((60, 1.0), (-60, 1.0), (180, -2.0)):
+        gamma = -0.5 * np.exp(1j * np.radians(turn))
+        write_port(tmp_path, freq, -30 + 0 * freq, (freq - 6e9) * 1e-8, resonator=50 * (1 + gamma) / (1 - gamma))
+        figures = post.core_port(tmp_path)
+        assert figures["g_start"] == pytest.approx(gain, rel=1e-3)
+        assert abs(figures["loop_phase_deg"]) == pytest.approx(abs(turn), abs=0.1)
 
 
 def test_core_port_picks_most_negative_crossing_in_both_orders(tmp_path):

@@ -26,8 +26,11 @@ T {VB} -75 -7 0 0 0.2 0.2 {}
 L 4 0 60 0 80 {}
 B 5 -2.5 77.5 2.5 82.5 {name=VSSC dir=inout}
 T {VSSC} 5 40 0 0 0.2 0.2 {}
-L 4 -100 30 -80 30 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=EN dir=in}
-T {EN} -75 23 0 0 0.2 0.2 {}
+L 4 40 60 40 80 {}
+B 5 37.5 77.5 42.5 82.5 {name=T0 dir=in}
+T {T0} 45 40 0 0 0.2 0.2 {}
+L 4 60 60 60 80 {}
+B 5 57.5 77.5 62.5 82.5 {name=T1 dir=in}
+T {T1} 65 40 0 0 0.2 0.2 {}
 T {@symname} -40 -20 0 0 0.25 0.25 {}
 T {@name} 85 -80 0 0 0.2 0.2 {}
