@@ -120,135 +120,3 @@ C {devices/lab_pin.sym} 800 250 0 0 {name=l41 sig_type=std_logic lab=VCC}
 N 800 330 800 350 {lab=C}
 C {devices/lab_pin.sym} 800 350 0 0 {name=l42 sig_type=std_logic lab=C}
 T {53 ohm: VCE 0.95 V} 760 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RD w=0.5u l=160u model=rppd body=VSSC spiceprefix=X b=0 m=1}
-N 0 570 0 550 {lab=EN}
-C {devices/lab_pin.sym} 0 550 0 0 {name=l43 sig_type=std_logic lab=EN}
-N 0 630 0 650 {lab=D0}
-C {devices/lab_pin.sym} 0 650 0 0 {name=l44 sig_type=std_logic lab=D0}
-T {84 kohm delay} -40 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CD model=cap_cmim w=46.90u l=46.90u m=1 spiceprefix=X}
-N 200 570 200 550 {lab=D0}
-C {devices/lab_pin.sym} 200 550 0 0 {name=l45 sig_type=std_logic lab=D0}
-N 200 630 200 650 {lab=VSSC}
-C {devices/lab_pin.sym} 200 650 0 0 {name=l46 sig_type=std_logic lab=VSSC}
-T {3.3 pF: fires ~100 ns after EN} 160 660 0 0 0.2 0.2 {}
-C {devices/nhv.sym} 400 600 0 0 {name=MN1 w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
-N 420 570 420 550 {lab=D1}
-C {devices/lab_pin.sym} 420 550 0 0 {name=l47 sig_type=std_logic lab=D1}
-N 380 600 360 600 {lab=D0}
-C {devices/lab_pin.sym} 360 600 0 0 {name=l48 sig_type=std_logic lab=D0}
-N 420 630 420 650 {lab=VSSC}
-C {devices/lab_pin.sym} 420 650 0 0 {name=l49 sig_type=std_logic lab=VSSC}
-N 420 600 440 600 {lab=VSSC}
-C {devices/lab_pin.sym} 440 600 2 0 {name=l50 sig_type=std_logic lab=VSSC}
-T {taper x3} 360 660 0 0 0.2 0.2 {}
-C {devices/phv.sym} 400 800 0 0 {name=MP1 w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u spiceprefix=X}
-N 420 770 420 750 {lab=D1}
-C {devices/lab_pin.sym} 420 750 0 0 {name=l51 sig_type=std_logic lab=D1}
-N 380 800 360 800 {lab=D0}
-C {devices/lab_pin.sym} 360 800 0 0 {name=l52 sig_type=std_logic lab=D0}
-N 420 830 420 850 {lab=VCC}
-C {devices/lab_pin.sym} 420 850 0 0 {name=l53 sig_type=std_logic lab=VCC}
-N 420 800 440 800 {lab=VCC}
-C {devices/lab_pin.sym} 440 800 2 0 {name=l54 sig_type=std_logic lab=VCC}
-T {taper x3} 360 860 0 0 0.2 0.2 {}
-C {devices/nhv.sym} 600 600 0 0 {name=MN2 w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u spiceprefix=X}
-N 620 570 620 550 {lab=D2}
-C {devices/lab_pin.sym} 620 550 0 0 {name=l55 sig_type=std_logic lab=D2}
-N 580 600 560 600 {lab=D1}
-C {devices/lab_pin.sym} 560 600 0 0 {name=l56 sig_type=std_logic lab=D1}
-N 620 630 620 650 {lab=VSSC}
-C {devices/lab_pin.sym} 620 650 0 0 {name=l57 sig_type=std_logic lab=VSSC}
-N 620 600 640 600 {lab=VSSC}
-C {devices/lab_pin.sym} 640 600 2 0 {name=l58 sig_type=std_logic lab=VSSC}
-T {taper x3} 560 660 0 0 0.2 0.2 {}
-C {devices/phv.sym} 600 800 0 0 {name=MP2 w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u spiceprefix=X}
-N 620 770 620 750 {lab=D2}
-C {devices/lab_pin.sym} 620 750 0 0 {name=l59 sig_type=std_logic lab=D2}
-N 580 800 560 800 {lab=D1}
-C {devices/lab_pin.sym} 560 800 0 0 {name=l60 sig_type=std_logic lab=D1}
-N 620 830 620 850 {lab=VCC}
-C {devices/lab_pin.sym} 620 850 0 0 {name=l61 sig_type=std_logic lab=VCC}
-N 620 800 640 800 {lab=VCC}
-C {devices/lab_pin.sym} 640 800 2 0 {name=l62 sig_type=std_logic lab=VCC}
-T {taper x3} 560 860 0 0 0.2 0.2 {}
-C {devices/nhv.sym} 800 600 0 0 {name=MN3 w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u spiceprefix=X}
-N 820 570 820 550 {lab=D3}
-C {devices/lab_pin.sym} 820 550 0 0 {name=l63 sig_type=std_logic lab=D3}
-N 780 600 760 600 {lab=D2}
-C {devices/lab_pin.sym} 760 600 0 0 {name=l64 sig_type=std_logic lab=D2}
-N 820 630 820 650 {lab=VSSC}
-C {devices/lab_pin.sym} 820 650 0 0 {name=l65 sig_type=std_logic lab=VSSC}
-N 820 600 840 600 {lab=VSSC}
-C {devices/lab_pin.sym} 840 600 2 0 {name=l66 sig_type=std_logic lab=VSSC}
-T {taper x3} 760 660 0 0 0.2 0.2 {}
-C {devices/phv.sym} 800 800 0 0 {name=MP3 w=18u l=0.45u ng=2 as=6.12p ad=3.06p ps=37.36u pd=18.68u spiceprefix=X}
-N 820 770 820 750 {lab=D3}
-C {devices/lab_pin.sym} 820 750 0 0 {name=l67 sig_type=std_logic lab=D3}
-N 780 800 760 800 {lab=D2}
-C {devices/lab_pin.sym} 760 800 0 0 {name=l68 sig_type=std_logic lab=D2}
-N 820 830 820 850 {lab=VCC}
-C {devices/lab_pin.sym} 820 850 0 0 {name=l69 sig_type=std_logic lab=VCC}
-N 820 800 840 800 {lab=VCC}
-C {devices/lab_pin.sym} 840 800 2 0 {name=l70 sig_type=std_logic lab=VCC}
-T {taper x3} 760 860 0 0 0.2 0.2 {}
-C {devices/nhv.sym} 1000 600 0 0 {name=MN4 w=27u l=0.45u ng=3 as=6.12p ad=6.12p ps=37.36u pd=37.36u spiceprefix=X}
-N 1020 570 1020 550 {lab=D4}
-C {devices/lab_pin.sym} 1020 550 0 0 {name=l71 sig_type=std_logic lab=D4}
-N 980 600 960 600 {lab=D3}
-C {devices/lab_pin.sym} 960 600 0 0 {name=l72 sig_type=std_logic lab=D3}
-N 1020 630 1020 650 {lab=VSSC}
-C {devices/lab_pin.sym} 1020 650 0 0 {name=l73 sig_type=std_logic lab=VSSC}
-N 1020 600 1040 600 {lab=VSSC}
-C {devices/lab_pin.sym} 1040 600 2 0 {name=l74 sig_type=std_logic lab=VSSC}
-T {edge near 170 ps} 960 660 0 0 0.2 0.2 {}
-C {devices/phv.sym} 1000 800 0 0 {name=MP4 w=54u l=0.45u ng=6 as=12.24p ad=9.18p ps=74.72u pd=56.04u spiceprefix=X}
-N 1020 770 1020 750 {lab=D4}
-C {devices/lab_pin.sym} 1020 750 0 0 {name=l75 sig_type=std_logic lab=D4}
-N 980 800 960 800 {lab=D3}
-C {devices/lab_pin.sym} 960 800 0 0 {name=l76 sig_type=std_logic lab=D3}
-N 1020 830 1020 850 {lab=VCC}
-C {devices/lab_pin.sym} 1020 850 0 0 {name=l77 sig_type=std_logic lab=VCC}
-N 1020 800 1040 800 {lab=VCC}
-C {devices/lab_pin.sym} 1040 800 2 0 {name=l78 sig_type=std_logic lab=VCC}
-T {edge near 170 ps} 960 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CK model=cap_cmim w=14.14u l=14.14u m=1 spiceprefix=X}
-N 1200 570 1200 550 {lab=D4}
-C {devices/lab_pin.sym} 1200 550 0 0 {name=l79 sig_type=std_logic lab=D4}
-N 1200 630 1200 650 {lab=KB}
-C {devices/lab_pin.sym} 1200 650 0 0 {name=l80 sig_type=std_logic lab=KB}
-T {0.3 pF: ~300 ps base pulse} 1160 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 600 0 0 {name=RK w=1u l=4u model=rppd body=VSSC spiceprefix=X b=0 m=1}
-N 1400 570 1400 550 {lab=KB}
-C {devices/lab_pin.sym} 1400 550 0 0 {name=l81 sig_type=std_logic lab=KB}
-N 1400 630 1400 650 {lab=VSSC}
-C {devices/lab_pin.sym} 1400 650 0 0 {name=l82 sig_type=std_logic lab=VSSC}
-T {1 kohm: holds QK off} 1360 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1600 600 0 0 {name=QK model=npn13G2 spiceprefix=X Nx=1}
-N 1620 570 1620 550 {lab=B}
-C {devices/lab_pin.sym} 1620 550 0 0 {name=l83 sig_type=std_logic lab=B}
-N 1580 600 1560 600 {lab=KB}
-C {devices/lab_pin.sym} 1560 600 0 0 {name=l84 sig_type=std_logic lab=KB}
-N 1620 630 1620 650 {lab=VSSC}
-C {devices/lab_pin.sym} 1620 650 0 0 {name=l85 sig_type=std_logic lab=VSSC}
-N 1620 600 1640 600 {lab=VSSC}
-C {devices/lab_pin.sym} 1640 600 2 0 {name=l86 sig_type=std_logic lab=VSSC}
-T {one emitter: light load on B} 1560 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
-N 0 870 0 850 {lab=B}
-C {devices/lab_pin.sym} 0 850 0 0 {name=l87 sig_type=std_logic lab=B}
-N 0 930 0 950 {lab=VSSC}
-C {devices/lab_pin.sym} 0 950 0 0 {name=l88 sig_type=std_logic lab=VSSC}
-T {base bus to pad} -40 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
-N 200 870 200 850 {lab=E}
-C {devices/lab_pin.sym} 200 850 0 0 {name=l89 sig_type=std_logic lab=E}
-N 200 930 200 950 {lab=VSSC}
-C {devices/lab_pin.sym} 200 950 0 0 {name=l90 sig_type=std_logic lab=VSSC}
-T {emitter bus} 160 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CP3 model=cparasitic C=30f spiceprefix=X}
-N 400 870 400 850 {lab=C}
-C {devices/lab_pin.sym} 400 850 0 0 {name=l91 sig_type=std_logic lab=C}
-N 400 930 400 950 {lab=VSSC}
-C {devices/lab_pin.sym} 400 950 0 0 {name=l92 sig_type=std_logic lab=VSSC}
-T {collector bus to buffer} 360 960 0 0 0.2 0.2 {}
