@@ -6,7 +6,7 @@ CELLS := aco_core aco_bias aco_ldo aco_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists typical test signoff check clean
+.PHONY: all netlists gds typical test signoff check clean
 
 all: netlists
 
@@ -19,6 +19,18 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym
 	$(XSCHEM) -o $(abspath $(@D)) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
+
+# drawn blocks: one KLayout script each, GDS in build/gds
+LAYOUTS := aco_core
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd output=$@ -r $<
+	@test -s $@ || { echo "no GDS from $<"; exit 1; }
 
 clean:
 	rm -rf build
