@@ -17,6 +17,8 @@ RING_X, RING_Y = (-3.15, 3.15), (-3.13, 3.58)   # ring outer edge in the kit cel
 RING_WIDTH = 0.5
 B_TAP = -1.9                    # base via, below the kit cell's base contact
 C_ROW = (1.01, 2.2)             # collector row on Metal1, kept 0.9 um from the rings
+STRAP = 2.0                     # collector straps and bus, Metal2 and Metal3 in parallel
+TRUNK = 6.6                     # emitter trunk on Metal4: the whole core current flows to RE
 
 OUTPUT = globals().get("output", "build/gds/aco_core.gds")
 
@@ -134,8 +136,8 @@ for x in xs:
 array_x = (xs[0] + RING_X[0], xs[-1] + RING_X[1])
 array_y = (ys[0] + RING_Y[0], ys[-1] + RING_Y[1])
 
-c_strap = array_x[1] + 0.75     # collector straps, Metal2, both sides
-v_strap = c_strap + 1.5         # VSSC straps, Metal1, both sides
+c_strap = array_x[1] + 0.25 + STRAP / 2      # collector straps, both sides
+v_strap = c_strap + STRAP / 2 + 1.1          # VSSC straps, Metal1, both sides
 bus_y = (array_y[0] - 5.6, array_y[0] - 3.2)
 
 # substrate rings: contacts on the horizontal edges only, the collector rows cross the vertical ones
@@ -146,21 +148,24 @@ for y in ring_ys:
 for side in (-1, 1):
     box("Metal1", side * (v_strap - 0.5), bus_y[1], side * (v_strap + 0.5), ring_ys[-1] + 0.25)
 
-# collector rows on Metal1, joined by Metal2 straps and a bus over the array
+# collector rows on Metal1, joined by straps and a bus over the array on Metal2 and Metal3
 c_bus = (array_y[1] + 0.7, array_y[1] + 2.1)
 for y in ys:
-    box("Metal1", -c_strap - 0.5, y + C_ROW[0], c_strap + 0.5, y + C_ROW[1])
+    box("Metal1", -c_strap - STRAP / 2, y + C_ROW[0], c_strap + STRAP / 2, y + C_ROW[1])
     for side in (-1, 1):
-        stack(side * c_strap - 0.5, y + C_ROW[0], side * c_strap + 0.5, y + C_ROW[1], "Metal1", "Metal2")
-for side in (-1, 1):
-    box("Metal2", side * (c_strap - 0.5), ys[0] + C_ROW[0], side * (c_strap + 0.5), c_bus[1])
-box("Metal2", -c_strap - 0.5, c_bus[0], c_strap + 0.5, c_bus[1])
+        stack(side * c_strap - STRAP / 2, y + C_ROW[0], side * c_strap + STRAP / 2, y + C_ROW[1], "Metal1", "Metal3")
+for metal in ("Metal2", "Metal3"):
+    for side in (-1, 1):
+        box(metal, side * (c_strap - STRAP / 2), ys[0] + C_ROW[0], side * (c_strap + STRAP / 2), c_bus[1])
+    box(metal, -c_strap - STRAP / 2, c_bus[0], c_strap + STRAP / 2, c_bus[1])
+cuts("Via2", -c_strap - STRAP / 2, c_bus[0], c_strap + STRAP / 2, c_bus[1])
 label("Metal2", "C", 0, (c_bus[0] + c_bus[1]) / 2)
 
 # emitter tree: Metal2 in the rows, then Metal3 and Metal4, to a root in the middle
 emitters = [[(x, y, "Metal2") for x in xs] for y in ys]
-e_root = tree(emitters, "x", {"x": [("Metal2", 1.5), ("Metal4", 1.2)], "y": [("Metal3", 1.2)]})
-stack(e_root[0] - 0.8, e_root[1] - 0.8, e_root[0] + 0.8, e_root[1] + 0.8, "Metal3", "Metal4")
+# widths grow towards the root with the current they carry
+e_root = tree(emitters, "x", {"x": [("Metal2", 1.5), ("Metal4", 2.2)], "y": [("Metal3", 1.2), ("Metal3", 4.0)]})
+stack(e_root[0] - 2.0, e_root[1] - 2.0, e_root[0] + 2.0, e_root[1] + 2.0, "Metal3", "Metal4")
 
 # base tree: Metal3 in the columns, then Metal4 and Metal5
 bases = []
@@ -172,17 +177,18 @@ b_root = tree(bases, "y", {"y": [("Metal3", 0.8), ("Metal5", 0.8)], "x": [("Meta
 stack(b_root[0] - 1.0, b_root[1] - 1.0, b_root[0] + 1.0, b_root[1] + 1.0, "Metal5", "TopMetal1")
 
 # C_BE AND RB, LEFT
-cbe_x = -v_strap - 1.4 - 0.6 - CBE_SIDE       # MIM edge
+cbe_x = -v_strap - 1.4 - 0.6 - CBE_SIDE      # MIM edge
 cbe_y = b_root[1] + 0.9 - CBE_SIDE / 2
 place(cmim(CBE_SIDE), cbe_x, cbe_y)
 
 # emitter trunk to the bottom plate, base trunk to the top plate
 tab = cbe_x + CBE_SIDE + 0.2
-line("Metal4", e_root[:2], (tab, e_root[1]), 1.6)
-stack(tab, e_root[1] - 0.8, tab + 1.0, e_root[1] + 0.8, "Metal4", "Metal5")
+line("Metal4", e_root[:2], (tab, e_root[1]), TRUNK)
+stack(tab, e_root[1] - TRUNK / 2, tab + 1.0, e_root[1] + TRUNK / 2, "Metal4", "Metal5")
 line("TopMetal1", b_root[:2], (cbe_x + CBE_SIDE - 1.0, b_root[1]), 2.0)
 label("TopMetal1", "B", cbe_x + CBE_SIDE / 2, b_root[1])
 
+# RB's feed pad stands 0.8 um clear of C_BE's bottom plate, which is the emitter
 rb_x = cbe_x + CBE_SIDE / 2 - RB_W / 2
 rb_y = cbe_y + CBE_SIDE + 0.6 + 0.8 + 2.6
 place(rppd(RB_W, RB_L), rb_x, rb_y)
@@ -219,7 +225,8 @@ v_end = (re_x + 0.13, re_y + 0.02, re_x + 0.43, re_y + RE_W - 0.02)
 stack(*e_end, "Metal1", "Metal5")
 for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
     box(metal, e_end[0] - 1.2, e_end[1], e_end[2], e_end[3])
-line("Metal4", e_root[:2], (e_end[0], e_root[1]), 1.6)
+line("Metal4", e_root[:2], (e_end[0], e_root[1]), TRUNK)
+box("Metal4", array_x[1], e_end[1], e_end[0], e_end[3])
 cuts("TopVia1", e_end[0] - 1.2, e_end[1], e_end[2], e_end[3])
 stack(*v_end, "Metal1", "Metal5")
 
