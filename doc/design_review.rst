@@ -1,101 +1,190 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build. Each finding below is a failing case
-worked through the plan, its severity, the fix taken (or the reason for none) and the run or test that
-covers it. Bench and row names are those of ``signoff/aco.toml``.
-
-First review of the plan
-------------------------
+The plan was reviewed before the first build (R, S), the first whole circuit was reviewed at typical (V),
+and the revised plan once more (W). Each finding is a failing case worked through the plan or the circuit,
+with its severity, the fix taken or the reason for none, and the run or test that covers it. Bench and row
+names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
+   :widths: 8 34 10 30 18
 
    * - Case
+     - Failing case
      - Severity
      - Fix
      - Covered by
-   * - R1: with C_pi alone the core's reflection gain at the pad is 1.2 to 1.5, below the 2 the resonator needs
+   * - R1
+     - With C_pi alone the core's reflection gain at the pad is 1.2 to 1.5, below the 2 the resonator needs
      - blocking
-     - C_BE swamps C_pi; the base wire tunes out the rest; the one-port is taken at the line
+     - C_BE swamps C_pi; base wires and a printed series line tune out the rest; the one-port is taken at the line
      - core_port, row core_start_gain
-   * - R2: a small C_E against the ground wires swings R_dev past -50 ohm off resonance
+   * - R2
+     - Off resonance the line is 50 ohm, so a core with R_dev below -50 ohm where X_dev crosses zero
+       oscillates without the resonator
      - blocking
-     - emitter ground on four parallel wires (0.1 nH); R at every zero of X held above -42 ohm
-     - detuned (row detuned_quiet), core_port (row core_stability_bound)
-   * - R3: start-up counted in time constants and seeded by the simulator
+     - emitter ground on four parallel wires; R at every zero of X held above -42 ohm at the picked trim code
+     - core_port (row core_stability_bound); no_resonator (rows no_resonator_quiet, no_resonator_core_on)
+   * - R3
+     - Start-up counted in time constants and seeded by the simulator
      - major
-     - budget in e-folds from a stated A_0; on-chip kick; seeded thermal sources; EN edge off the sinc nulls
-     - startup (row startup); kick fault pending
-   * - R4: gm and MIM spread move R_dev 2.3 times, the window is 1.5 times
+     - budget in e-folds from a stated A_0; seeded thermal sources; EN edge off the sinc nulls
+     - startup (row startup)
+   * - R4
+     - gm and MIM spread move R_dev 2.3 times against a window of 1.5 times
      - major
-     - rising core-current temperature coefficient from the bias; remaining spread shown
-     - core_port at every corner; open
-   * - R5: LDO output pole below the unity-gain frequency
+     - constant-gm core current, C_BE and C_E sized for the most -R, two-bit emitter trim (V1)
+     - core_port at every corner
+   * - R5
+     - LDO output pole below the unity-gain frequency
      - blocking
-     - Miller capacitor from VCC around the second stage and the pass device; UGF near 45 MHz
+     - Miller capacitor from VCC around the second stage and the pass device
      - ldo_loop (row ldo_phase_margin)
-   * - R6: spur and phase-noise budgets do not close through K_core
+   * - R6
+     - Spur and phase-noise budgets do not close through K_core
      - major
      - K_core target of 10 MHz/V; VCC and VB noise in the model's sum
-     - model bench (not built)
-   * - R7: LDO overshoot at enable takes Q1 past breakdown
+     - model bench (not built; listed)
+   * - R7
+     - LDO overshoot at enable takes Q1 past breakdown
      - blocking
-     - soft-started VREF, pass current limited near 12 mA
+     - soft-started VREF, pass current limited
      - startup (vcc_peak_v, vce_peak_v)
-   * - R8: beta-helper puts the reference HBT near 2 V
+   * - R8
+     - Beta-helper puts the reference HBT near 2 V
      - blocking
-     - NMOS level shift on the reference collector; VCE near 0.78 V
-     - osc (row vce)
-   * - R9: RF peaks reverse the core base current and VB cannot sink
+     - hv NMOS cascode on the reference collector
+     - osc (row vce covers every npn13G2)
+   * - R9
+     - RF peaks reverse the core base current and VB cannot sink
      - major
-     - mean VCE near 1.0 V; 80 uA bleed on VB
-     - osc (vce_peak_v, ib_core_ua)
-   * - R10: buffer out of headroom at 2.7 V
+     - mean VCE near 1 V; VB sinks through a bleed
+     - osc (vce_peak_v, ib_core_ua) at every corner
+   * - R10
+     - Buffer out of headroom at 2.7 V
      - major
-     - RL 120 ohm, 7.5 mA, cascode on a ground-referred gate
-     - osc at the slow corners (row output_power); pushing
-   * - R11: model pushing read in rad/s per volt as Hz/V
+     - load near 110 to 120 ohm, ground-referred cascode gate
+     - osc at the slow corners (row output_power); pushing's 2.7 V point
+   * - R11
+     - Model pushing read in rad/s per volt as Hz/V
      - major
      - divide by 2 pi
-     - pytest on a known resonator (model not built)
-
-Second review of the plan
--------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Severity
-     - Fix
-     - Covered by
-   * - S1: only a kind-models configuration exists, so neither DRC, LVS nor the extracted core is checked
+     - pytest on a known resonator (model not built; listed)
+   * - S1
+     - Only a kind-models configuration, so neither DRC, LVS nor the extracted core is checked
      - blocking for release
-     - a kind-analog configuration for each drawn block, and the whole-macro benches on the extracted core
-     - not built: the layouts of aco_core, aco_bias and aco_buf are pending
-   * - S2: with the reference at a lower current density than the core, the mirror makes the core current fall
-       with temperature, so gm falls further at slow_hot
+     - ``signoff/aco_core.toml`` of kind analog; aco_core's layout key in ``signoff/aco.toml``
+     - aco_core DRC, LVS, pex; every whole-macro row on the extracted core
+   * - S2
+     - A reference at lower current density makes the core current fall with temperature
      - major
-     - a PTAT term in the reference branch (not built); the measured fall is 6.5% from -40 to 85 C on the
-       first cut of aco_bias
-     - core_port at slow_hot and fast_cold; open and listed
-   * - S3: the model's pushing uses only dX_dev/dV, so a change of R_dev on the VB path goes unseen
+     - core current close to PTAT from the bias block
+     - bias_mm, osc (icore_ma) at every corner
+   * - S3
+     - The model's pushing uses only dX_dev/dV, so the VB path goes unseen
      - major
-     - the model must solve both balance equations for df/dV, with the amplitude derivatives and dR_res/dw,
-       and the VB path is compared with a transient run as well
-     - model bench (not built)
-   * - S4: R_dev goes with the product C_BE C_E, so the MIM spread alone spans 1.49 against a window of 1.4
+     - both balance equations with the amplitude derivatives and dR_res/dw
+     - model bench (not built; listed)
+   * - S4
+     - R_dev goes with C_BE C_E, so the MIM spread alone spans the window
      - major
-     - emitter ground reduced to 0.1 nH; a core-current trim for the MIM spread is not built
-     - core_port at every corner; open and listed
-   * - S5: a small capacitor from EN cannot put 10 mV on a 265 pF resonator, and fires before the gain is up
+     - emitter trim bank picked at each corner
+     - core_port at every corner
+   * - S5
+     - A small capacitor from EN cannot put 10 mV on a 265 pF resonator
      - major
-     - kick delayed until the rail is up, four-stage driver, HBT current pulse; at tt it adds only about
-       0.1 mV, so the case holds
-     - startup at tt; open and listed
-   * - S6: the beta-helper loop has no stability bench
+     - the kick is judged at slow_hot by the e-folds it saves, and removed where it saves fewer than two (V3)
+     - startup at slow_hot with and without the kick (doc/failures.md)
+   * - S6
+     - The beta-helper loop has no stability bench
      - major
-     - the first cut of aco_bias shows about 90 degrees at tt with the IREF pin at 0.5 to 2 pF (block bench,
-       loop broken at the reference base); no bench in sign-off yet
-     - not built: bias_loop bench pending
+     - bias_loop: loop broken by Middlebrook injection, core and buffer as loads, IREF pin at 0.5 and 2 pF
+     - bias_loop (row bias_phase_margin)
+   * - V1
+     - X_dev moves from -38 to +29 ohm over the corners, four times what the resonator absorbs
+     - blocking
+     - two parallel base wires and a printed series line, eight emitters with C_BE sized for the most -R,
+       th1 set from the corners, two-bit emitter trim
+     - core_port, startup, osc at every corner
+   * - V2
+     - The LDO drops out at 2.7 V: the pass gate's diode caps VSG
+     - blocking
+     - gate drive to within 0.3 V of VSS, no diode on the gate
+     - pushing and osc (vcc_v) at the slow corners
+   * - V3
+     - Start-up spent waiting for the rail and growing from the thermal floor
+     - major
+     - soft start of 20 to 30 ns; start gain raised; kick kept only if it saves two e-folds at slow_hot
+     - startup at every corner
+   * - V4
+     - The fast corner gives no figures
+     - major
+     - the stalling device found and mended, gear with reltol 1e-4 where it helps
+     - every bench at fast_cold
+   * - V5
+     - The detuned row asserted the wrong behaviour: the oscillator follows its resonator
+     - major
+     - no_resonator bench with the quiet row; detuned kept and prints how the frequency follows. The old row's
+       miss at tt (-15.9 dBm at 6.29 GHz) was a case whose expected answer was wrong
+     - no_resonator, detuned
+   * - V6
+     - bias_mm fed the core from an ideal 2.0 V rail
+     - major
+     - the real LDO feeds the core
+     - bias_mm (row bias_mismatch)
+   * - V7
+     - The core's settled VCE peaks at 1.71 V at tt
+     - major
+     - base current kept forward at every corner, peak printed beside the mean
+     - osc (vce_peak_v, ib_core_ua)
+   * - V8
+     - The schematics were written by programs
+     - minor
+     - generators and their equality test removed; the .sch files are the source
+     - none needed
+   * - V9
+     - CI installed into the system Python and stopped with a plain PATH
+     - blocking for CI
+     - a virtual environment under build/, python3-venv from apt where missing
+     - ``.ci/run`` with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin
+   * - V10
+     - The core limits its amplitude by saturating
+     - major
+     - smaller collector load
+     - osc (vce_peak_v, vce_min_v) at every corner
+   * - V11
+     - The IREF pin leaves the reference source no headroom at 2.7 V
+     - major
+     - IREF pin at least 0.5 V below VDD at slow_cold
+     - bias_mm and osc (iref_pin_v)
+   * - V12
+     - Process, not temperature, sets most of the reactance spread
+     - major
+     - two-bit switched MIM bank in the emitter network, searched by every whole-macro bench
+     - core_port (trim_code) at every corner
+   * - W1
+     - The wire and MIM tolerances alone exceed the window
+     - major
+     - base wire cut to two in parallel (0.6 nH), printed series line carries the rest
+     - core_port at every corner
+   * - W2
+     - A Miller capacitor around a non-inverting path closes a positive loop
+     - major
+     - inverting path around the Miller capacitor; closed-loop load step
+     - ldo_loop (step figures)
+   * - W3
+     - A PTAT core current against a flat VCC moves the core's VCE
+     - major
+     - VREF from the target VCE plus a copy of the core current in rppd
+     - osc (vce_core_v, vcc_v) at every corner
+   * - W4
+     - The start gain ignored the loop phase
+     - major
+     - G_eff = Re(G_dev G_res) at the resonance with th1 and the resonator in place
+     - core_port (row core_start_gain, loop_phase_deg)
+   * - W5
+     - The frequency figure is unsigned, and a no_resonator bench could pass with the core off
+     - major
+     - osc prints the signed offset and loop phase; no_resonator keeps the DC block and prints the core current
+     - osc; no_resonator (row no_resonator_core_on)

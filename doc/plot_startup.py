@@ -1,6 +1,6 @@
-"""Plot the output envelope and the core rail of startup runs: docs/startup_tt.png.
+"""Plot the output envelope and the core rail of startup runs: doc/startup_tt.png.
 
-Usage: python3 docs/plot_startup.py RUN_DIR[=LABEL] ... (each RUN_DIR holds a startup.txt)
+Usage: python3 doc/plot_startup.py RUN_DIR[=LABEL] ... (each RUN_DIR holds a startup.txt)
 """
 
 import sys

@@ -75,12 +75,12 @@ C {devices/lab_pin.sym} 600 250 0 0 {name=l23 sig_type=std_logic lab=VB}
 N 600 330 600 350 {lab=B}
 C {devices/lab_pin.sym} 600 350 0 0 {name=l24 sig_type=std_logic lab=B}
 T {2 kohm: light base loading} 560 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RC w=11u l=2u model=rppd body=VSSC spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RC w=16u l=1.6u model=rppd body=VSSC spiceprefix=X b=0 m=1}
 N 800 270 800 250 {lab=VCC}
 C {devices/lab_pin.sym} 800 250 0 0 {name=l25 sig_type=std_logic lab=VCC}
 N 800 330 800 350 {lab=C}
 C {devices/lab_pin.sym} 800 350 0 0 {name=l26 sig_type=std_logic lab=C}
-T {53 ohm collector load} 760 360 0 0 0.2 0.2 {}
+T {30 ohm: VCE swing within 0.4 to 1.5 V} 760 360 0 0 0.2 0.2 {}
 T {EMITTER TRIM BANK} -40 480 0 0 0.3 0.3 {}
 T {Thin-oxide switches: the hv NMOS junction loses Q 5 when off. Each gate sees a third of the strap through its divider.} -40 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CT0 model=cap_cmim w=16.1u l=16.1u m=1 spiceprefix=X}

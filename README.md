@@ -68,9 +68,9 @@ otherwise; "tt" is 3.3 V, 27 C. The other corners are listed in signoff/pending 
 | small-signal loop gain at resonance | 2 (own row) | 2.63 | core_port, tt |
 | output with the resonator 5% off (own row) | -40 dBm | -15.9 dBm: follows the resonator to 6.29 GHz (unmet) | detuned, tt |
 
-![start-up at tt](docs/startup_tt.png)
+![start-up at tt](doc/startup_tt.png)
 
-The plot is made by docs/plot_startup.py from the two start-up runs at tt named in the table (with the kick,
+The plot is made by doc/plot_startup.py from the two start-up runs at tt named in the table (with the kick,
 and with it disabled); VCC is read against the board ground, so it carries the ground wires' 6 GHz bounce.
 The kick adds only 3 ns: its current pulse, some hundreds of ps wide, carries little charge at 6 GHz, so start-up grows from the
 thermal floor set by the seeded noise sources in both runs. The model rows (supply spur, phase noise, model
