@@ -48,6 +48,45 @@ VB sources, that was not kept in the project; every other figure comes from a be
   but it was growing 9 dB per 100 ns. Fix: 500 ns and a printed growth rate; the oscillator follows the 5%
   detuned resonator at tt (listed in signoff/pending).
 
+## Core window: three recorded attempts
+
+The figure of merit is the worst start gain G_eff = Re(G_dev G_res) over the four corners, with the printed
+series line and th1 chosen for that worst case. The first two attempts were judged in an exploration deck that
+was not kept: the whole macro of the first cut with the core replaced, its emitter current held by an outer
+loop of operating points (7.9 mA at 27 C, proportional to absolute temperature) and, from the second attempt
+on, its mean VCE held at 0.95 V, so that the core itself is judged and not the first cut's bias.
+
+- **Before.** The first cut (sixteen emitters, C_BE 0.6 pF, C_E 1.18 pF, one 1.75 nH base wire, th1 a quarter
+  wave) gave Z_dev -34.0-0.1j, -25.0+25.7j, -21.6+28.6j and -47.9-38.4j ohm at tt, slow_cold, slow_hot and
+  fast_cold (core_port); with the loop phase counted, G_eff is 2.63, 0.47, 0.37 and -0.43.
+- **Attempt 1: constant-gm current, two base wires (0.6 nH), a printed series line and th1 chosen.** Best
+  G_eff 1.45, 0.88, 0.85 and 0.85 (printed line 1.9 nH, th1 turning the loop by 92 degrees). The chip alone
+  still moves from -53 to -94 ohm of reactance: the MIM corner (+8/-10 ohm at tt), the HBT corner (+4/-4 ohm)
+  and the cold fast corner set it, and a 14% change of the core current moves R_dev by only 4%, because the
+  emitter resistances and C_pi limit the effective gm.
+- **Attempt 2: the emitter network resized.** A grid over C_BE (0.15 to 0.6 pF), C_E (0.4 to 1.9 pF), 8 to 24
+  emitters and 6.5 to 9 mA found that fewer, denser emitters (eight, at 1 mA each) and C_BE of 0.38 pF give the
+  most -R at the slow corners (-36 ohm against -26). With one C_E for all corners the best is G_eff 1.26, 0.91,
+  0.81 and 0.81 (C_E 1.0 pF): R_dev peaks near a C_E that differs by a factor of two between slow and fast.
+- **Attempt 3: a two-bit emitter trim.** Switched cap_cmim in parallel with C_E, picked at each corner by the
+  trim search of every whole-macro bench. In the same exploration deck: G_eff 3.67, 3.09, 2.93 and 3.02 at
+  codes 1, 0, 0 and 3 (printed line 1.85 nH, th1 87.5 degrees). This is the design.
+
+## Core trim bank
+
+- **The thick-oxide switch loses the bank's Q when off.** An sg13_hv_nmos of 520 um in series with a 0.47 pF
+  MIM measured 27.7-153j ohm at 6 GHz when off (Q 5.5), and R_dev at the slow corners fell from -36 to -31 ohm.
+  A thin-oxide sg13_lv_nmos of the same capacitance is nearly lossless when off (Q over 1000) and has half the
+  on resistance for its off capacitance. Fix: lv switches, their gates fed from T0 and T1 through an 18k/10k
+  rppd divider (1.0 to 1.3 V over 2.7 to 3.6 V) and held at RF ground by 0.6 pF.
+- **The gate's series resistor made the switch's overlap capacitance lossy.** With the gate fed through 2 kohm
+  alone, code 0 was 8 ohm more capacitive. Fix: the gate capacitors above.
+- **A local VCC decoupling capacitor to VSSC makes R_dev too negative now.** 9.6 pF from VCC to VSSC moved
+  Z_dev at tt from -39-1j to -65-14j ohm (core_port with the capacitor added to a copy of the netlist), past
+  the stability bound, and a grid with the capacitor in place gave no better worst G_eff (2.76). The
+  collector's RF current keeps returning through the LDO's decoupling to VSS, so VCC carries about 0.27 V of
+  6 GHz ripple at tt (osc).
+
 ## Corners (first whole run)
 
 - **Loop gain below 2 away from tt** (core_port at slow_cold, slow_hot and fast_cold: 1.10, 0.96, 1.37).
