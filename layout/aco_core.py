@@ -4,12 +4,19 @@ import os
 import pya
 
 # SIZES
-COLUMNS, ROWS = 4, 4            # npn13G2 cells of one emitter: eight Nx=2 devices
-CBE_SIDE = 20.0                 # C_BE, base to emitter
-CE_SIDE = 28.05                 # C_E, emitter to VSSC
+COLUMNS, ROWS = 4, 2            # npn13G2 cells of one emitter: four Nx=2 devices
+CBE_SIDE = 16.0                 # C_BE, base to emitter
+CE_SIDE = 18.9                  # C_E, emitter to VSSC
 RE_W, RE_L = 12.0, 3.0
 RB_W, RB_L = 1.0, 8.0
 RC_W, RC_L = 11.0, 2.0
+CT_SIDES = (16.1, 22.8)         # trim caps, emitter to D0 and D1
+SWITCH_W = (210.0, 420.0)       # trim switches, total width
+SWITCH_FINGERS = (20, 40)
+SWITCH_L = 0.13
+CG_SIDE = 20.0                  # gate caps
+RTA_W, RTA_L = 0.5, 34.0        # gate dividers, strap to gate
+RTB_W, RTB_L = 0.5, 19.0        # gate to VSSC
 
 # HBT cells abut so that neighbours share one substrate ring
 PITCH_X, PITCH_Y = 5.8, 6.21
@@ -18,13 +25,17 @@ RING_WIDTH = 0.5
 B_TAP = -1.9                    # base via, below the kit cell's base contact
 C_ROW = (1.01, 2.2)             # collector row on Metal1, kept 0.9 um from the rings
 STRAP = 2.0                     # collector straps and bus, Metal2 and Metal3 in parallel
-TRUNK = 6.6                     # emitter trunk on Metal4: the whole core current flows to RE
+TRUNK = 6.6                     # emitter trunk on Metal4 outside the array
+E_DOWN = 4.0                    # emitter trunk down to C_BE, between the base tree's Metal4 halves
+PLATE_GAP = 0.8                 # between Metal5 plates of different nets (M5.f is 0.6)
+MIM_MARGIN = 0.6                # Metal5 plate beyond the MIM in the kit cell
+HALF_GAP = 0.8                  # between a switch's drain and source sheets
 
 OUTPUT = globals().get("output", "build/gds/aco_core.gds")
 
 # LAYERS
 LAYERS = {
-    "Activ": (1, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
@@ -82,7 +93,9 @@ def label(layer, text, x, y):
 
 
 def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
+    trans = pya.DTrans(rotation, False, x, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return trans
 
 
 def tree(nodes, along, layers):
@@ -126,6 +139,78 @@ def rppd(width, length):
     return layout.create_cell("rppd", "SG13_dev", {"w": f"{width}u", "l": f"{length}u", "b": "0"})
 
 
+def resistor(width, length, left, bottom):
+    """An rppd turned to run along x from left; returns its left and right contact pads."""
+    place(rppd(width, length), left + length, bottom, rotation=1)
+    return ((left - 0.43, bottom + 0.02, left - 0.13, bottom + width - 0.02),
+            (left + length + 0.13, bottom + 0.02, left + length + 0.43, bottom + width - 0.02))
+
+
+def ptap(x1, y1, x2, y2):
+    cell = layout.create_cell("ptap1", "SG13_dev", {"w": f"{x2 - x1:.2f}u", "l": f"{y2 - y1:.2f}u"})
+    place(cell, x1, y1)
+    box("Metal1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+
+
+def nmos(width, fingers):
+    return layout.create_cell("nmos", "SG13_dev", {"w": f"{width}u", "l": f"{SWITCH_L}u", "ng": str(fingers)})
+
+
+def switch(cell, right, bottom):
+    """An nmos PCell turned so that its fingers run along x, drains strapped on the left half
+    (towards its cap), sources on the right half and the gate bar beyond the right edge.
+    Returns the outline of its diffusion."""
+    trans = place(cell, right, bottom, rotation=1)
+    diffusion = trans * cell.dbbox_per_layer(index["Activ"])
+    left, height = diffusion.left, diffusion.height()
+    finger = right - left
+    strips = sorted((trans * shape.dbox for shape in cell.shapes(index["Metal1"]).each()), key=lambda b: b.bottom)
+    gates = [trans * shape.dbox for shape in cell.shapes(index["GatPoly"]).each()]
+    drain = (left, right - finger / 2 - HALF_GAP / 2)
+    source = (right - finger / 2 + HALF_GAP / 2, right)
+
+    # sources even, drains odd; each strip is widened for Via1 over its own half only, because
+    # strips widened over their whole length add a quarter to the drain's coupling to VSSC
+    for k, strip in enumerate(strips):
+        middle = strip.center().y
+        x1, x2 = source if k % 2 == 0 else drain
+        box("Metal1", max(x1, strip.left), middle - 0.145, min(x2, strip.right), middle + 0.145)
+        cuts("Via1", x1, middle - 0.145, x2, middle + 0.145)
+
+    # substrate ties at both ends of the source half, under the source sheet
+    for y in (bottom - 1.2, bottom + height + 0.6):
+        ptap(source[0], y, source[1], y + 0.6)
+        cuts("Via1", source[0] + 0.05, y + 0.05, source[1] - 0.05, y + 0.55)
+    stack(drain[0], bottom, drain[1], bottom + height, "Metal2", "Metal5")
+    stack(source[0], bottom - 1.2, source[1], bottom + height + 1.2, "Metal2", "Metal5")
+
+    # gate bar: poly joins the finger ends, Metal1 and Metal2 run along it
+    low, high = min(g.bottom for g in gates), max(g.top for g in gates)
+    box("GatPoly", right + 0.18, low, right + 0.98, high)
+    cuts("Cont", right + 0.28, low, right + 0.88, high)
+    box("Metal1", right + 0.28, low, right + 0.98, high)
+    box("Metal2", right + 0.28, low, right + 0.98, high)
+    cuts("Via1", right + 0.28, low, right + 0.98, high)
+    return left, bottom, right, bottom + height
+
+
+def divider(gate_x, middle):
+    """A gate divider in one row: strap pad, RTA, a Metal1 to TopMetal1 stack on the gate at
+    gate_x, RTB and a Metal1 to Metal5 stack on VSSC. Returns the strap pad's centre and the
+    VSSC stack."""
+    stack(gate_x - 1.0, middle - 1.0, gate_x + 1.0, middle + 1.0, "Metal1", "TopMetal1")
+    strap_end, _ = resistor(RTA_W, RTA_L, gate_x - 1.0 - 0.43 - RTA_L, middle - RTA_W / 2)
+    _, ground_end = resistor(RTB_W, RTB_L, gate_x + 1.0 + 0.43, middle - RTB_W / 2)
+    pad = (strap_end[0] - 1.0, strap_end[1], strap_end[2], strap_end[3])
+    box("Metal1", *pad)
+    box("Metal2", *pad)
+    cuts("Via1", *strap_end)
+    ground = (ground_end[0], middle - 1.0, ground_end[0] + 1.5, middle + 1.0)
+    box("Metal1", ground_end[0], ground_end[1], ground[2], ground_end[3])
+    stack(*ground, "Metal1", "Metal5")
+    return ((pad[0] + pad[2]) / 2, middle), ground
+
+
 # HBT ARRAY
 assert COLUMNS & (COLUMNS - 1) == 0 and ROWS & (ROWS - 1) == 0, "the H-trees need powers of two"
 xs = [(i - (COLUMNS - 1) / 2) * PITCH_X for i in range(COLUMNS)]
@@ -138,7 +223,7 @@ array_y = (ys[0] + RING_Y[0], ys[-1] + RING_Y[1])
 
 c_strap = array_x[1] + 0.25 + STRAP / 2      # collector straps, both sides
 v_strap = c_strap + STRAP / 2 + 1.1          # VSSC straps, Metal1, both sides
-bus_y = (array_y[0] - 5.6, array_y[0] - 3.2)
+bus_y = (-CE_SIDE / 2 - MIM_MARGIN, -CE_SIDE / 2 - MIM_MARGIN + 2.4)   # VSSC bus, in line with C_E's plate
 
 # substrate rings: contacts on the horizontal edges only, the collector rows cross the vertical ones
 ring_ys = [ys[0] + RING_Y[0] + RING_WIDTH / 2] + [y + RING_Y[1] - RING_WIDTH / 2 for y in ys]
@@ -161,50 +246,21 @@ for metal in ("Metal2", "Metal3"):
 cuts("Via2", -c_strap - STRAP / 2, c_bus[0], c_strap + STRAP / 2, c_bus[1])
 label("Metal2", "C", 0, (c_bus[0] + c_bus[1]) / 2)
 
-# emitter tree: Metal2 in the rows, then Metal3 and Metal4, to a root in the middle
+# emitter tree: Metal2 in the rows, Metal3 between them, Metal4 to the root in the middle
 emitters = [[(x, y, "Metal2") for x in xs] for y in ys]
-# widths grow towards the root with the current they carry
-e_root = tree(emitters, "x", {"x": [("Metal2", 1.5), ("Metal4", 2.2)], "y": [("Metal3", 1.2), ("Metal3", 4.0)]})
-stack(e_root[0] - 2.0, e_root[1] - 2.0, e_root[0] + 2.0, e_root[1] + 2.0, "Metal3", "Metal4")
+e_root = tree(emitters, "x", {"x": [("Metal2", 1.5), ("Metal4", 2.2)], "y": [("Metal3", 1.2)]})
 
-# base tree: Metal3 in the columns, then Metal4 and Metal5
+# base tree: Metal3 in the columns, then Metal4 and Metal5, 1.9 um below the emitter root
 bases = []
 for y in ys:
     for x in xs:
         box("Metal1", x - 0.4, y + B_TAP - 0.4, x + 0.4, y - 1.01)
     bases.append([(x, y + B_TAP, "Metal1") for x in xs])
-b_root = tree(bases, "y", {"y": [("Metal3", 0.8), ("Metal5", 0.8)], "x": [("Metal4", 0.8), ("Metal5", 0.8)]})
+b_root = tree(bases, "y", {"y": [("Metal3", 0.8)], "x": [("Metal4", 0.8), ("Metal5", 0.8)]})
 stack(b_root[0] - 1.0, b_root[1] - 1.0, b_root[0] + 1.0, b_root[1] + 1.0, "Metal5", "TopMetal1")
 
-# C_BE AND RB, LEFT
-cbe_x = -v_strap - 1.4 - 0.6 - CBE_SIDE      # MIM edge
-cbe_y = b_root[1] + 0.9 - CBE_SIDE / 2
-place(cmim(CBE_SIDE), cbe_x, cbe_y)
-
-# emitter trunk to the bottom plate, base trunk to the top plate
-tab = cbe_x + CBE_SIDE + 0.2
-line("Metal4", e_root[:2], (tab, e_root[1]), TRUNK)
-stack(tab, e_root[1] - TRUNK / 2, tab + 1.0, e_root[1] + TRUNK / 2, "Metal4", "Metal5")
-line("TopMetal1", b_root[:2], (cbe_x + CBE_SIDE - 1.0, b_root[1]), 2.0)
-label("TopMetal1", "B", cbe_x + CBE_SIDE / 2, b_root[1])
-
-# RB's feed pad stands 0.8 um clear of C_BE's bottom plate, which is the emitter
-rb_x = cbe_x + CBE_SIDE / 2 - RB_W / 2
-rb_y = cbe_y + CBE_SIDE + 0.6 + 0.8 + 2.6
-place(rppd(RB_W, RB_L), rb_x, rb_y)
-feed = (rb_x + RB_W / 2 - 1.0, rb_y - 2.6, rb_x + RB_W / 2 + 1.0, rb_y - 0.6)
-box("Metal1", feed[0], feed[1], feed[2], rb_y - 0.13)
-stack(*feed, "Metal1", "TopMetal1")
-box("TopMetal1", feed[0], cbe_y + CBE_SIDE - 1.0, feed[2], feed[3])
-vb = (rb_x + 0.02, rb_y + RB_L + 0.13, rb_x + RB_W - 0.02, rb_y + RB_L + 0.43)
-stack(*vb, "Metal1", "Metal2")
-box("Metal2", vb[0], vb[1], vb[2], vb[3] + 1.0)
-label("Metal2", "VB", (vb[0] + vb[2]) / 2, vb[3] + 0.5)
-
-# EN has no device in the core: a labelled pad keeps the port
-en_x = cbe_x + 2.0
-box("Metal2", en_x, vb[1], en_x + 1.0, vb[3] + 1.0)
-label("Metal2", "EN", en_x + 0.5, vb[3] + 0.5)
+# the emitter trunk keeps the tree's width inside the array, clear of the base's Metal4
+box("Metal4", array_x[0], e_root[1] - 1.1, array_x[1], e_root[1] + 1.1)
 
 # RC, ABOVE
 rc_y = c_bus[1] - 0.1 + 0.13
@@ -216,33 +272,107 @@ box("Metal2", vcc[0], vcc[1], vcc[2], vcc[3] + 1.0)
 label("Metal2", "VCC", 0, vcc[3] + 0.5)
 
 # RE AND C_E, RIGHT
-# RE is turned so that both its ends are RE_W long: the emitter end faces the array, the VSSC end C_E
-re_x = v_strap + 0.5 + 3.9 + RE_L
-re_y = -RE_W / 2
-place(rppd(RE_W, RE_L), re_x, re_y, rotation=1)
-e_end = (re_x - RE_L - 0.43, re_y + 0.02, re_x - RE_L - 0.13, re_y + RE_W - 0.02)
-v_end = (re_x + 0.13, re_y + 0.02, re_x + 0.43, re_y + RE_W - 0.02)
-stack(*e_end, "Metal1", "Metal5")
-for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
-    box(metal, e_end[0] - 1.2, e_end[1], e_end[2], e_end[3])
-line("Metal4", e_root[:2], (e_end[0], e_root[1]), TRUNK)
-box("Metal4", array_x[1], e_end[1], e_end[0], e_end[3])
+# RE runs along x so that both its ends are RE_W long: the emitter end faces the array, the VSSC end C_E
+e_end, v_end = resistor(RE_W, RE_L, v_strap + 0.5 + 3.9, -RE_W / 2)
+stack(*e_end, "Metal1", "Metal2")
+stack(e_end[0] - 1.2, e_end[1], e_end[2], e_end[3], "Metal2", "Metal5")
+box("Metal4", array_x[1], e_root[1] - TRUNK / 2, e_end[0], e_root[1] + TRUNK / 2)
+box("Metal4", array_x[1] + 1.0, e_end[1], e_end[0], e_end[3])
 cuts("TopVia1", e_end[0] - 1.2, e_end[1], e_end[2], e_end[3])
 stack(*v_end, "Metal1", "Metal5")
 
-ce_x = v_end[2] + 1.1 + 0.6
+ce_x = v_end[2] + 1.1 + MIM_MARGIN
 ce_y = -CE_SIDE / 2
 place(cmim(CE_SIDE), ce_x, ce_y)
-box("TopMetal1", e_end[0] - 1.2, e_end[1], ce_x + 1.5, e_end[3])
 box("Metal5", v_end[0], v_end[1], ce_x, v_end[3])
+ce_plate = (ce_x - MIM_MARGIN, ce_y - MIM_MARGIN, ce_x + CE_SIDE + MIM_MARGIN, ce_y + CE_SIDE + MIM_MARGIN)
+
+# emitter run on TopMetal1 over RE into C_E's top plate
+run = (e_end[0] - 1.2, ce_x + 1.5)
+box("TopMetal1", run[0], e_end[1], run[1], e_end[3])
 
 # VSSC BUS
-# C_E's bottom plate drops straight onto the bus, RE's VSSC end shares the plate
-right = ce_x + CE_SIDE + 0.6
-left = cbe_x - 0.6
-stack(left, bus_y[0], right, bus_y[1], "Metal1", "Metal5")
-box("Metal5", ce_x - 0.6, bus_y[1] - 0.5, ce_x + CE_SIDE + 0.6, ce_y)
-label("Metal1", "VSSC", (left + right) / 2, (bus_y[0] + bus_y[1]) / 2)
+# C_E's bottom plate is the emitter network's ground: RE, both trim switches and the gate caps
+# return to it, and the bus joins it to the array's VSSC straps. The bus's Metal4 and Metal5
+# start right of the emitter trunk down to C_BE, which crosses it.
+stack(-v_strap - 0.5, bus_y[0], ce_x, bus_y[1], "Metal1", "Metal3")
+stack(E_DOWN / 2 + PLATE_GAP, bus_y[0], ce_x, bus_y[1], "Metal3", "Metal5")
+label("Metal1", "VSSC", 0, (bus_y[0] + bus_y[1]) / 2)
+
+# TRIM BANK
+# Bit 0 above the emitter run and bit 1 below it, each cap's top plate on a tab as wide as the
+# run. Each switch stands at its cap's right edge, drains towards the cap's bottom plate and
+# sources on C_E's plate.
+ct0_x = (run[0] + run[1]) / 2 - CT_SIDES[0] / 2
+ct0_y = ce_plate[3] + PLATE_GAP + MIM_MARGIN
+ct1_x = ct0_x + CT_SIDES[0] - CT_SIDES[1]                  # right edges in line, so are the switches
+ct1_y = min(ce_plate[1], bus_y[0]) - PLATE_GAP - MIM_MARGIN - CT_SIDES[1]
+place(cmim(CT_SIDES[0]), ct0_x, ct0_y)
+place(cmim(CT_SIDES[1]), ct1_x, ct1_y)
+box("TopMetal1", run[0], e_end[3], run[1], ct0_y + 1.0)
+box("TopMetal1", run[0], e_end[1], run[1], ct1_y + CT_SIDES[1] - 1.0)
+
+plate_right = ct0_x + CT_SIDES[0] + MIM_MARGIN
+switches = [nmos(width, fingers) for width, fingers in zip(SWITCH_W, SWITCH_FINGERS)]
+switch_right = plate_right + 0.5 + max(cell.dbbox_per_layer(index["Activ"]).height() for cell in switches)
+mt0 = switch(switches[0], switch_right, ct0_y)
+mt1 = switch(switches[1], switch_right, ct1_y + CT_SIDES[1] - switches[1].dbbox_per_layer(index["Activ"]).width())
+
+# drains to the cap's bottom plate, sources to C_E's plate
+source_x = ((mt0[0] + mt0[2]) / 2 + HALF_GAP / 2, mt0[2])      # both switches
+for mt in (mt0, mt1):
+    box("Metal5", plate_right - 0.1, mt[1], mt[0] + 0.1, mt[3])
+box("Metal5", source_x[0], ce_plate[3] - 0.1, source_x[1], mt0[1])
+box("Metal5", source_x[0], mt1[3], source_x[1], ce_plate[1] + 0.1)
+
+# C_BE AND RB, BELOW
+# emitter down on Metal4 between the base tree's Metal4 halves, base on TopMetal1 over it
+cbe_x = ct1_x - MIM_MARGIN - PLATE_GAP - MIM_MARGIN - CBE_SIDE
+cbe_y = bus_y[0] - PLATE_GAP - MIM_MARGIN - CBE_SIDE
+place(cmim(CBE_SIDE), cbe_x, cbe_y)
+box("Metal4", -E_DOWN / 2, cbe_y + CBE_SIDE + 0.2, E_DOWN / 2, e_root[1])
+stack(-E_DOWN / 2, cbe_y + CBE_SIDE + 0.2, E_DOWN / 2, cbe_y + CBE_SIDE + 2.2, "Metal4", "Metal5")
+box("TopMetal1", b_root[0] - 1.0, cbe_y + CBE_SIDE - 1.0, b_root[0] + 1.0, b_root[1] + 1.0)
+label("TopMetal1", "B", b_root[0], cbe_y + CBE_SIDE / 2)
+
+# RB's feed pad stands clear of C_BE's bottom plate, which is the emitter
+rb_x = cbe_x - MIM_MARGIN - PLATE_GAP - 1.0 - RB_W / 2
+feed = (rb_x + RB_W / 2 - 1.0, cbe_y + CBE_SIDE - 3.0, rb_x + RB_W / 2 + 1.0, cbe_y + CBE_SIDE - 1.0)
+rb_y = feed[1] - 0.13 - RB_L
+place(rppd(RB_W, RB_L), rb_x, rb_y)
+stack(*feed, "Metal1", "TopMetal1")
+box("TopMetal1", feed[0], feed[1], cbe_x + 1.0, feed[3])
+vb = (rb_x + 0.02, rb_y - 0.43, rb_x + RB_W - 0.02, rb_y - 0.13)
+stack(*vb, "Metal1", "Metal2")
+box("Metal2", vb[0], vb[1] - 1.0, vb[2], vb[3])
+label("Metal2", "VB", (vb[0] + vb[2]) / 2, vb[1] - 0.5)
+
+# GATE CAPS AND DIVIDERS, RIGHT
+cg_x = ce_plate[2] + 0.7 + MIM_MARGIN
+cg0_y = ct0_y + CT_SIDES[0] - CG_SIDE
+cg1_y = ct1_y
+place(cmim(CG_SIDE), cg_x, cg0_y)
+place(cmim(CG_SIDE), cg_x, cg1_y)
+# bottom plates to C_E's plate
+box("Metal5", ce_plate[2] - 0.2, cg1_y + CG_SIDE, cg_x, cg0_y)
+
+# each switch's gate bar to its cap's top plate
+for mt in (mt0, mt1):
+    middle = (mt[1] + mt[3]) / 2
+    stack(mt[2] + 0.8, middle - 1.0, mt[2] + 2.8, middle + 1.0, "Metal2", "TopMetal1")
+    box("TopMetal1", mt[2] + 0.8, middle - 1.0, cg_x + 1.5, middle + 1.0)
+
+# dividers in a row beyond each gate cap, gate stack on the cap's top plate
+upper = max(ct0_y + CT_SIDES[0], cg0_y + CG_SIDE) + MIM_MARGIN + 0.7 + 1.0
+lower = min(ct1_y, cg1_y) - MIM_MARGIN - 0.7 - 1.0
+t0, ground0 = divider(cg_x - 1.0, upper)
+t1, ground1 = divider(cg_x - 1.0, lower)
+box("TopMetal1", cg_x - 2.0, cg0_y + CG_SIDE - 2.5, cg_x + 2.5, upper)
+box("TopMetal1", cg_x - 2.0, lower, cg_x + 2.5, cg1_y + 2.5)
+box("Metal5", cg_x + CG_SIDE - 1.0, cg0_y + CG_SIDE, ground0[2], ground0[1])
+box("Metal5", cg_x + CG_SIDE - 1.0, ground1[3], ground1[2], cg1_y)
+label("Metal2", "T0", *t0)
+label("Metal2", "T1", *t1)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
