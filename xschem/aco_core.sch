@@ -147,22 +147,3 @@ N 800 870 800 850 {lab=G1}
 C {devices/lab_pin.sym} 800 850 0 0 {name=l49 sig_type=std_logic lab=G1}
 N 800 930 800 950 {lab=VSSC}
 C {devices/lab_pin.sym} 800 950 0 0 {name=l50 sig_type=std_logic lab=VSSC}
-T {WIRE LOADS (schematic only)} -40 1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
-N 0 1170 0 1150 {lab=B}
-C {devices/lab_pin.sym} 0 1150 0 0 {name=l51 sig_type=std_logic lab=B}
-N 0 1230 0 1250 {lab=VSSC}
-C {devices/lab_pin.sym} 0 1250 0 0 {name=l52 sig_type=std_logic lab=VSSC}
-T {base bus to pad} -40 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
-N 200 1170 200 1150 {lab=E}
-C {devices/lab_pin.sym} 200 1150 0 0 {name=l53 sig_type=std_logic lab=E}
-N 200 1230 200 1250 {lab=VSSC}
-C {devices/lab_pin.sym} 200 1250 0 0 {name=l54 sig_type=std_logic lab=VSSC}
-T {emitter bus and bank} 160 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=CP3 model=cparasitic C=30f spiceprefix=X}
-N 400 1170 400 1150 {lab=C}
-C {devices/lab_pin.sym} 400 1150 0 0 {name=l55 sig_type=std_logic lab=C}
-N 400 1230 400 1250 {lab=VSSC}
-C {devices/lab_pin.sym} 400 1250 0 0 {name=l56 sig_type=std_logic lab=VSSC}
-T {collector to buffer} 360 1260 0 0 0.2 0.2 {}
