@@ -1,16 +1,21 @@
-AreaCoreOscillator core alone: device impedance at the line end of the base wire
+AreaCoreOscillator core alone: device impedance at the line end of the base wire, trim code 1
 .include $ROOT/benches/wires.inc
-* the macro's rail and bias feed at typical (LDO output 2.0 V, helper output 1.42 V)
-.param vcc_core=2.0 vb_core=1.42
+* the macro's rail at typical (LDO output 2.0 V), VB set for 8 mA in the core at tt
+.param vcc_core=2.0 vb_core=1.47
 
 * RAIL AND BIAS FEED
 vcc vccs 0 dc {vcc_core}
 rvcc vccs vcc 1
 vvb vbs 0 dc {vb_core}
 rvb vbs vb 200
-ren en 0 10k
 
-xdut b c vcc vb vssc en aco_core
+* TRIM STRAPS
+* code 1: T0 strapped to the rail, T1 to ground, each through 1 kohm as on the board
+vtrim tsup 0 dc {vdd}
+rt0 tsup t0 1k
+rt1 t1 0 1k
+
+xdut b c vcc vb vssc t0 t1 aco_core
 lvssc vssc 0 {lvssc*bondwire}
 * RES pad with its ground shield
 cpad b vssc 50f
