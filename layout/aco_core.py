@@ -233,10 +233,13 @@ for y in ring_ys:
 for side in (-1, 1):
     box("Metal1", side * (v_strap - 0.5), bus_y[1], side * (v_strap + 0.5), ring_ys[-1] + 0.25)
 
-# collector rows on Metal1, joined by straps and a bus over the array on Metal2 and Metal3
+# collector rows on Metal1 and Metal2, joined by straps and a bus over the array on Metal2 and Metal3
+# A row carries 2 mA at each end, more than its Metal1 alone may (1 mA/um).
 c_bus = (array_y[1] + 0.7, array_y[1] + 2.1)
 for y in ys:
-    box("Metal1", -c_strap - STRAP / 2, y + C_ROW[0], c_strap + STRAP / 2, y + C_ROW[1])
+    for metal in ("Metal1", "Metal2"):
+        box(metal, -c_strap - STRAP / 2, y + C_ROW[0], c_strap + STRAP / 2, y + C_ROW[1])
+    cuts("Via1", -c_strap + STRAP / 2 + 0.3, y + C_ROW[0], c_strap - STRAP / 2 - 0.3, y + C_ROW[1])
     for side in (-1, 1):
         stack(side * c_strap - STRAP / 2, y + C_ROW[0], side * c_strap + STRAP / 2, y + C_ROW[1], "Metal1", "Metal3")
 for metal in ("Metal2", "Metal3"):
@@ -249,6 +252,12 @@ label("Metal2", "C", 0, (c_bus[0] + c_bus[1]) / 2)
 # emitter tree: Metal2 in the rows, Metal3 between them, Metal4 to the root in the middle
 emitters = [[(x, y, "Metal2") for x in xs] for y in ys]
 e_root = tree(emitters, "x", {"x": [("Metal2", 1.5), ("Metal4", 2.2)], "y": [("Metal3", 1.2)]})
+# two emitters' current turns up at each pair's node: 12 Via2 there, not the tree's 4
+for y in ys:
+    for k in range(0, COLUMNS, 2):
+        x = (xs[k] + xs[k + 1]) / 2
+        for left in (x - 1.9, x + 0.9):
+            stack(left, y - 0.6, left + 1.0, y + 0.6, "Metal2", "Metal3")
 
 # base tree: Metal3 in the columns, then Metal4 and Metal5, 1.9 um below the emitter root
 bases = []
@@ -259,27 +268,27 @@ for y in ys:
 b_root = tree(bases, "y", {"y": [("Metal3", 0.8)], "x": [("Metal4", 0.8), ("Metal5", 0.8)]})
 stack(b_root[0] - 1.0, b_root[1] - 1.0, b_root[0] + 1.0, b_root[1] + 1.0, "Metal5", "TopMetal1")
 
-# the emitter trunk keeps the tree's width inside the array, clear of the base's Metal4
-box("Metal4", array_x[0], e_root[1] - 1.1, array_x[1], e_root[1] + 1.1)
+# The emitter trunk over the array is widened upwards, away from the base's Metal4, to 5.1 um
+# for the whole core current (2 mA/um on Metal4).
+box("Metal4", array_x[0], e_root[1] - 1.1, array_x[1], e_root[1] + 4.0)
 
 # RC, ABOVE
 rc_y = c_bus[1] - 0.1 + 0.13
 place(rppd(RC_W, RC_L), -RC_W / 2, rc_y)
-stack(-RC_W / 2 + 0.02, rc_y - 0.43, RC_W / 2 - 0.02, rc_y - 0.13, "Metal1", "Metal2")
-vcc = (-RC_W / 2 + 0.02, rc_y + RC_L + 0.13, RC_W / 2 - 0.02, rc_y + RC_L + 0.43)
+# both ends strapped over 1.4 um, so that their Via1 carry the core current
+stack(-RC_W / 2 + 0.02, c_bus[0], RC_W / 2 - 0.02, rc_y - 0.13, "Metal1", "Metal2")
+vcc = (-RC_W / 2 + 0.02, rc_y + RC_L + 0.13, RC_W / 2 - 0.02, rc_y + RC_L + 1.43)
 stack(*vcc, "Metal1", "Metal2")
-box("Metal2", vcc[0], vcc[1], vcc[2], vcc[3] + 1.0)
-label("Metal2", "VCC", 0, vcc[3] + 0.5)
+label("Metal2", "VCC", 0, vcc[3] - 0.5)
 
 # RE AND C_E, RIGHT
 # RE runs along x so that both its ends are RE_W long: the emitter end faces the array, the VSSC end C_E
 e_end, v_end = resistor(RE_W, RE_L, v_strap + 0.5 + 3.9, -RE_W / 2)
-stack(*e_end, "Metal1", "Metal2")
-stack(e_end[0] - 1.2, e_end[1], e_end[2], e_end[3], "Metal2", "Metal5")
+stack(e_end[0] - 1.2, e_end[1], e_end[2], e_end[3], "Metal1", "Metal5")
 box("Metal4", array_x[1], e_root[1] - TRUNK / 2, e_end[0], e_root[1] + TRUNK / 2)
 box("Metal4", array_x[1] + 1.0, e_end[1], e_end[0], e_end[3])
 cuts("TopVia1", e_end[0] - 1.2, e_end[1], e_end[2], e_end[3])
-stack(*v_end, "Metal1", "Metal5")
+stack(v_end[0], v_end[1], v_end[2] + 1.2, v_end[3], "Metal1", "Metal5")
 
 ce_x = v_end[2] + 1.1 + MIM_MARGIN
 ce_y = -CE_SIDE / 2
