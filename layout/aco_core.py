@@ -47,6 +47,7 @@ CUTS = {                        # size, space, enclosure
     "Via3": (0.19, 0.29, 0.05), "Via4": (0.19, 0.29, 0.05),
     "TopVia1": (0.42, 0.54, 0.42),
 }
+GRID = 0.005
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -71,8 +72,9 @@ def cuts(cut, x1, y1, x2, y2):
     rows = math.floor((y2 - y1 - 2 * margin + space) / pitch + 1e-9)
     if columns < 1 or rows < 1:
         raise ValueError(f"no room for {cut} in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
-    x0 = (x1 + x2 - columns * pitch + space) / 2
-    y0 = (y1 + y2 - rows * pitch + space) / 2
+    # centred, but on the 5 nm grid
+    x0 = x1 + margin + math.floor((x2 - x1 - 2 * margin + space - columns * pitch) / 2 / GRID + 1e-6) * GRID
+    y0 = y1 + margin + math.floor((y2 - y1 - 2 * margin + space - rows * pitch) / 2 / GRID + 1e-6) * GRID
     for i in range(columns):
         for j in range(rows):
             x, y = round(x0 + i * pitch, 3), round(y0 + j * pitch, 3)
@@ -233,14 +235,17 @@ for y in ring_ys:
 for side in (-1, 1):
     box("Metal1", side * (v_strap - 0.5), bus_y[1], side * (v_strap + 0.5), ring_ys[-1] + 0.25)
 
-# collector rows on Metal1 and Metal2, joined by straps and a bus over the array on Metal2 and Metal3
-# A row carries 2 mA at each end, more than its Metal1 alone may (1 mA/um).
+# collector rows on Metal1, joined by straps and a bus over the array on Metal2 and Metal3
+# Beyond the outer cells a row carries 2 mA, more than its Metal1 may (1 mA/um), so Metal2 joins
+# it there. Metal2 along the whole row would double its coupling to the emitter rows.
 c_bus = (array_y[1] + 0.7, array_y[1] + 2.1)
+outer = xs[-1] - 0.925                      # the outer cells' collector contacts
 for y in ys:
-    for metal in ("Metal1", "Metal2"):
-        box(metal, -c_strap - STRAP / 2, y + C_ROW[0], c_strap + STRAP / 2, y + C_ROW[1])
-    cuts("Via1", -c_strap + STRAP / 2 + 0.3, y + C_ROW[0], c_strap - STRAP / 2 - 0.3, y + C_ROW[1])
+    box("Metal1", -c_strap - STRAP / 2, y + C_ROW[0], c_strap + STRAP / 2, y + C_ROW[1])
     for side in (-1, 1):
+        box("Metal2", side * outer, y + C_ROW[0], side * (c_strap + STRAP / 2), y + C_ROW[1])
+        cuts("Via1", min(side * outer, side * (c_strap - STRAP / 2 - 0.3)), y + C_ROW[0],
+             max(side * outer, side * (c_strap - STRAP / 2 - 0.3)), y + C_ROW[1])
         stack(side * c_strap - STRAP / 2, y + C_ROW[0], side * c_strap + STRAP / 2, y + C_ROW[1], "Metal1", "Metal3")
 for metal in ("Metal2", "Metal3"):
     for side in (-1, 1):
