@@ -6,7 +6,7 @@ CELLS := aco_core aco_bias aco_ldo aco_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists gds typical test signoff check clean
+.PHONY: all netlists gds typical test signoff check crossings clean
 
 all: netlists
 
@@ -38,15 +38,28 @@ clean:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off: every bench at every corner, then the pending list
-signoff: netlists
-	signoff run signoff/aco.toml | tee build/signoff.log
-	@echo "== signoff/pending =="; cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+# the whole sign-off: each configuration, every bench at every corner, then the pending list
+CONFIGS := aco_core aco
+signoff: netlists gds
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml | tee build/signoff_$$config.log; \
+	  tail -n 1 build/signoff_$$config.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 check: test signoff
 
+# each block's shortest bench at the crossings of the ranges, once, outside CI (doc/crossings.md)
+CROSSINGS := ff_hot_low ss_bcs_cold ff_wcs_cold
+CROSSING_BENCHES := core_port ldo_loop bias_loop bias_mm osc
+crossings: netlists gds
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    | tee build/crossings/$$bench.$$corner.log; \
+	done; done
+
 # the macro at typical: start-up, settled output and pushing figures
-typical: netlists
+typical: netlists gds
 	signoff sim signoff/aco.toml startup --corner tt
 	signoff sim signoff/aco.toml osc --corner tt
