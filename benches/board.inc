@@ -10,6 +10,8 @@
 .param trim0={trim_code - 2*floor(trim_code/2)} trim1={floor(trim_code/2)}
 .csparam fres={fres}
 .csparam fdr={fres*detune}
+.csparam trim0={trim0}
+.csparam trim1={trim1}
 
 * MACRO
 xdut vddp vssp vsscp enp irefp resp outp t0p t1p aco_top

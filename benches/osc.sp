@@ -17,8 +17,8 @@ save v(load) v(loadn) v(vsup1) v(vsup) v(irefp) v(vsscp) v(vssp)
 + v(xdut.c) v(xdut.xcore.e) v(xdut.vcc)
 + v(xdut.xbuf.xc) v(xdut.xbuf.e)
 + v(xdut.xbias.cr) v(xdut.xbias.er) v(xdut.xbias.cc) v(xdut.xbias.ec) v(xdut.xbias.cr2) v(xdut.xbias.er2)
-save @q.xdut.xcore.xq1.qnpn13g2[ib] @q.xdut.xcore.xq2.qnpn13g2[ib] @q.xdut.xcore.xq3.qnpn13g2[ib] @q.xdut.xcore.xq4.qnpn13g2[ib]
-save @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic] @q.xdut.xcore.xq4.qnpn13g2[ic]
+* the core's emitter current returns through its own ground wires; the trim straps' divider currents are taken off
+save i(lvssc) v(t0p) v(t1p) v(vsup1) v(xdut.vb) v(resp)
 tran 1p 140n 90n 1p
 let vout = v(load) - v(loadn)
 let isup = (v(vsup) - v(vsup1))/0.1
@@ -27,8 +27,9 @@ let vce_buf = v(xdut.xbuf.xc) - v(xdut.xbuf.e)
 let vce_ref = v(xdut.xbias.cr) - v(xdut.xbias.er)
 let vce_copy = v(xdut.xbias.cc) - v(xdut.xbias.ec)
 let vce_refbuf = v(xdut.xbias.cr2) - v(xdut.xbias.er2)
-let ib_core = @q.xdut.xcore.xq1.qnpn13g2[ib] + @q.xdut.xcore.xq2.qnpn13g2[ib] + @q.xdut.xcore.xq3.qnpn13g2[ib] + @q.xdut.xcore.xq4.qnpn13g2[ib]
-let ic_core = @q.xdut.xcore.xq1.qnpn13g2[ic] + @q.xdut.xcore.xq2.qnpn13g2[ic] + @q.xdut.xcore.xq3.qnpn13g2[ic] + @q.xdut.xcore.xq4.qnpn13g2[ic]
+* base current from the drop across RB (2 kohm nominal)
+let ib_core = (v(xdut.vb) - v(resp))/2k
+let ic_core = i(lvssc) - (v(vsup1) - v(t0p))/(1k + (1 - trim0)*1g) + v(t0p)/(1k + trim0*1g) - (v(vsup1) - v(t1p))/(1k + (1 - trim1)*1g) + v(t1p)/(1k + trim1*1g)
 let vcc_core = v(xdut.vcc) - v(vsscp)
 let viref = v(irefp)
 wrdata osc.txt vout isup vce_core vce_buf vce_ref vce_copy vce_refbuf ib_core ic_core vcc_core viref

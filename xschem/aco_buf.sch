@@ -10,7 +10,7 @@ C {devices/ipin.sym} -200 -520 0 0 {name=p3 lab=IN}
 C {devices/ipin.sym} -200 -480 0 0 {name=p4 lab=VBUF}
 C {devices/ipin.sym} -200 -440 0 0 {name=p5 lab=VCAS}
 C {devices/opin.sym} -200 -400 0 0 {name=p6 lab=OUT}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 N 0 -30 0 -50 {lab=IN}
 C {devices/lab_pin.sym} 0 -50 0 0 {name=l1 sig_type=std_logic lab=IN}
 N 0 30 0 50 {lab=B}
