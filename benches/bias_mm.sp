@@ -1,26 +1,73 @@
-AreaCoreOscillator bias mirror: core current set by aco_bias, one mismatch sample a run
-vsup vs 0 dc {vdd}
-rsup vs vddp 0.5
-ven ens 0 pwl(0 0 10n 0 10.1n {vdd})
+AreaCoreOscillator bias mirror: core current, IREF pin and core VCE, one mismatch sample a run
+.include $ROOT/benches/wires.inc
+
+* SUPPLY, REFERENCE AND ENABLE
+* The rail ramps before EN: a cold start at full supply can stall the HBT self-heating.
+vsup vs 0 pwl(0 0 50n {vdd})
+rsup vs vs1 0.1
+lvdd vs1 vddp {lvdd*bondwire}
+ven ens 0 pwl(0 0 100n 0 101.3n {vdd})
 ren ens en 50
+cen en 0 0.5p
 biref 0 iref i = 100u*min(1, max(0, (v(vs)-v(iref))/0.2))
 riref iref 0 1meg
 ciref iref 0 1p
-xbias vddp 0 en iref vb vbuf vcas vref ibl aco_bias
-* core on an ideal 2.0 V rail: the mirror alone sets its current
-vcc vcc 0 dc 2.0
+
+* BIAS, LDO, CORE AND BUFFER
+vbias vddp vddb 0
+xbias vddb 0 en iref vb vbuf vcas vref ibl vb aco_bias
+xldo vddp 0 en vref ibl vcc vcc aco_ldo
 xcore resp c vcc vb 0 en aco_core
 cpad resp 0 50f
-* buffer and LDO inputs as loads
 xbuf vddp 0 c vbuf vcas outp aco_buf
 rload outp 0 50
-cvref vref 0 0.2p
-xmibl ibl ibl 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+.save v(vb) v(vref) v(vcc) v(iref) v(c) v(xcore.e) i(vbias)
+.save @q.xcore.xq1.qnpn13g2[ic] @q.xcore.xq2.qnpn13g2[ic] @q.xcore.xq3.qnpn13g2[ic] @q.xcore.xq4.qnpn13g2[ic]
+.save @q.xcore.xq5.qnpn13g2[ic] @q.xcore.xq6.qnpn13g2[ic] @q.xcore.xq7.qnpn13g2[ic] @q.xcore.xq8.qnpn13g2[ic]
 
 .control
 set num_threads=1
-tran 0.2n 200n
-let icore = -i(vcc)*1e3
-meas tran icore_ma avg icore from=180n to=200n
+tran 0.5n 600n
+* core current as the sum of the eight core devices' collector currents
+let icore = 1e3*(@q.xcore.xq1.qnpn13g2[ic] + @q.xcore.xq2.qnpn13g2[ic] + @q.xcore.xq3.qnpn13g2[ic] + @q.xcore.xq4.qnpn13g2[ic] + @q.xcore.xq5.qnpn13g2[ic] + @q.xcore.xq6.qnpn13g2[ic] + @q.xcore.xq7.qnpn13g2[ic] + @q.xcore.xq8.qnpn13g2[ic])
+let vce = v(c) - v(xcore.e)
+let ibias = 1e3*i(vbias)
+* a failed meas leaves these sentinels, which print as failures
+let ic_m = -1
+let pin_m = -1
+let vce_m = -1
+let ib_m = -1
+let vcc_m = -1
+meas tran ic_m avg icore from=500n to=600n
+meas tran pin_m avg v(iref) from=500n to=600n
+meas tran vce_m avg vce from=500n to=600n
+meas tran ib_m avg ibias from=500n to=600n
+meas tran vcc_m avg v(vcc) from=500n to=600n
+if ic_m > 0
+  echo "icore_ma = $&ic_m"
+else
+  echo "icore_ma = failed"
+end
+if pin_m > 0
+  echo "iref_pin_v = $&pin_m"
+else
+  echo "iref_pin_v = failed"
+end
+if vce_m > 0
+  echo "vce_core_v = $&vce_m"
+else
+  echo "vce_core_v = failed"
+end
+if ib_m > 0
+  echo "ibias_ma = $&ib_m"
+else
+  echo "ibias_ma = failed"
+end
+if vcc_m > 0
+  echo "vcc_v = $&vcc_m"
+else
+  echo "vcc_v = failed"
+end
 .endc
 .end

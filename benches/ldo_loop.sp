@@ -12,7 +12,7 @@ ciref iref 0 1p
 * loop broken between the rail (vcc) and the LDO's sense input (vsn): Middlebrook double injection
 vinj vsn vcc dc 0 ac 1
 iinj 0 vsn dc 0 ac 0
-xbias vddp 0 en iref vb vbuf vcas vref ibl aco_bias
+xbias vddp 0 en iref vb vbuf vcas vref ibl vb aco_bias
 xldo vddp 0 en vref ibl vcc vsn aco_ldo
 xcore resp c vcc vb vsscp en aco_core
 lvssc vsscp 0 {lvssc*bondwire}

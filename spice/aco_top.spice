@@ -1,6 +1,7 @@
 * AreaCoreOscillator macro: the four blocks and the pad loads
 .subckt aco_top VDD VSS VSSC EN IREF RES OUT
-xbias VDD VSS EN IREF VB VBUF VCAS VREF IBL aco_bias
+* the mirror's bases (VBS) tie to VB here; bias_loop breaks the loop between them
+xbias VDD VSS EN IREF VB VBUF VCAS VREF IBL VB aco_bias
 * the LDO senses the rail at the core
 xldo VDD VSS EN VREF IBL VCC VCC aco_ldo
 xcore RES C VCC VB VSSC EN aco_core

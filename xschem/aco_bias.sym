@@ -38,5 +38,8 @@ T {VREF} 75 34 0 1 0.2 0.2 {}
 B 5 97.5 77.5 102.5 82.5 {name=IBL dir=out}
 L 4 80 80 100 80 {}
 T {IBL} 75 74 0 1 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=VBS dir=in}
+L 4 -100 100 -80 100 {}
+T {VBS} -75 94 0 0 0.2 0.2 {}
 T {@symname} -40 -135 0 0 0.25 0.25 {}
 T {@name} -40 115 0 0 0.2 0.2 {}
