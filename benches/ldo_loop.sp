@@ -1,5 +1,9 @@
-AreaCoreOscillator LDO loop gain and supply rejection, loaded by the core
+AreaCoreOscillator LDO loop gain, supply rejection and load step, loaded by the core
 .include $ROOT/benches/wires.inc
+* The operating point starts from the settled typical state: from all zeros, Newton drives the
+* npn13G2 self-heating nodes to NaN and gmin and source stepping never recover (fast_cold).
+.include $ROOT/benches/ldo_loop.ns
+
 * supply: source resistance and bond wire
 vsup vs 0 dc {vdd} ac 0
 rsup vs vs1 0.1
@@ -12,10 +16,14 @@ ciref iref 0 1p
 * loop broken between the rail (vcc) and the LDO's sense input (vsn): Middlebrook double injection
 vinj vsn vcc dc 0 ac 1
 iinj 0 vsn dc 0 ac 0
+* zero-volt source in the reference line, for the rejection with VREF held
+vrinj vrefl vref dc 0 ac 0
 xbias vddp 0 en iref vb vbuf vcas vref ibl aco_bias
-xldo vddp 0 en vref ibl vcc vsn aco_ldo
+xldo vddp 0 en vrefl ibl vcc vsn aco_ldo
 xcore resp c vcc vb vsscp en aco_core
 lvssc vsscp 0 {lvssc*bondwire}
+* load step on top of the core: 2 mA with 1 ns edges
+iload vcc 0 dc 0 pwl(0 0 20n 0 21n 2m 220n 2m 221n 0)
 * buffer input as the collector's load
 xbuf vddp 0 c vbuf vcas outp aco_buf
 lout outp load {lout*bondwire}
@@ -28,6 +36,11 @@ rterm term 0 50
 .control
 set num_threads=1
 op
+let vccv = v(vcc)
+let gatev = v(xldo.g)
+echo "vcc_v = $&vccv"
+echo "gate_v = $&gatev"
+
 * run 1: voltage injection
 ac dec 40 1k 10g
 let tv = -v(vcc)/v(vsn)
@@ -55,17 +68,94 @@ else
   echo "pm_deg = failed"
   echo "ugf_mhz = failed"
 end
+
 * run 3: rejection with the loop closed
 alter iinj acmag=0
 alter vsup acmag=1
 ac dec 20 1k 100meg
 let ps = db(v(vcc)/v(vddp))
+let hs = v(vcc)/v(vddp)
+let hr = v(vref)/v(vddp)
 let ps1m = 1e9
+let psdc = 1e9
 meas ac ps1m find ps at=1meg
+meas ac psdc find ps at=1k
 if ps1m < 1e8
   echo "psrr_1m_db = $&ps1m"
 else
   echo "psrr_1m_db = failed"
+end
+if psdc < 1e8
+  echo "psrr_dc_db = $&psdc"
+else
+  echo "psrr_dc_db = failed"
+end
+
+* run 4: reference to rail, so that the LDO's own share of the rejection is VCC less VREF's part
+alter vsup acmag=0
+alter vrinj acmag=1
+ac dec 20 1k 100meg
+let pown = db(ac3.hs - v(vcc)*ac3.hr)
+let po1m = 1e9
+meas ac po1m find pown at=1meg
+if po1m < 1e8
+  echo "psrr_ldo_1m_db = $&po1m"
+else
+  echo "psrr_ldo_1m_db = failed"
+end
+
+* run 5: load step, closed loop
+alter vrinj acmag=0
+tran 10p 400n
+let dv = (v(vcc) - op1.vccv)*1000
+let dip = 1e9
+let pk = -1e9
+let von = 1e9
+let voff = 1e9
+meas tran dip min dv from=20n to=80n
+meas tran pk max dv from=220n to=280n
+meas tran von avg dv from=190n to=219n
+meas tran voff avg dv from=370n to=399n
+* ringing: the excursion past the settled value after the first swing of each edge
+let dip9 = dip*0.999
+let pk9 = pk*0.999
+let tdip = 1
+let tpk = 1
+meas tran tdip when dv=dip9 fall=1 from=20n to=80n
+meas tran tpk when dv=pk9 rise=1 from=220n to=280n
+let ron = 1e9
+let roff = -1e9
+if tdip < 1
+  meas tran ron max dv from=$&tdip to=219n
+end
+if tpk < 1
+  meas tran roff min dv from=$&tpk to=399n
+end
+* settling: the last time the rail leaves a 2 mV band about its loaded value
+let eon = abs(dv - von)
+let tset = 1e9
+let efin = 1e9
+meas tran tset when eon=2 cross=last from=20n to=219n
+meas tran efin find eon at=219n
+if dip < 1e8 & von < 1e8 & ron < 1e8 & roff > -1e8 & tset < 1e8
+  let dipm = von - dip
+  let pkm = pk - voff
+  let ovm = max(ron - von, voff - roff)
+  let tsn = (tset - 20e-9)*1e9
+  if efin > 2
+    let tsn = 199
+  end
+  echo "step_dip_mv = $&dipm"
+  echo "step_peak_mv = $&pkm"
+  echo "step_overshoot_mv = $&ovm"
+  echo "step_settle_ns = $&tsn"
+  echo "step_reg_mv = $&von"
+else
+  echo "step_dip_mv = failed"
+  echo "step_peak_mv = failed"
+  echo "step_overshoot_mv = failed"
+  echo "step_settle_ns = failed"
+  echo "step_reg_mv = failed"
 end
 .endc
 .end

@@ -88,7 +88,7 @@ C {lab_pin.sym} -80 -250 1 0 {name=l27 sig_type=std_logic lab=VDD}
 N -80 -300 -60 -300 {lab=VDD}
 C {lab_pin.sym} -60 -300 2 0 {name=l28 sig_type=std_logic lab=VDD}
 T {off: tail bias to VDD} -40 -340 0 0 0.2 0.2 {}
-C {devices/phv.sym} -100 -140 0 0 {name=MPT w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u spiceprefix=X}
+C {devices/phv.sym} -100 -140 0 0 {name=MPT w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u spiceprefix=X}
 N -80 -170 -80 -190 {lab=TAIL}
 C {lab_pin.sym} -80 -190 3 0 {name=l29 sig_type=std_logic lab=TAIL}
 N -120 -140 -140 -140 {lab=PB}
@@ -97,7 +97,7 @@ N -80 -110 -80 -90 {lab=VDD}
 C {lab_pin.sym} -80 -90 1 0 {name=l31 sig_type=std_logic lab=VDD}
 N -80 -140 -60 -140 {lab=VDD}
 C {lab_pin.sym} -60 -140 2 0 {name=l32 sig_type=std_logic lab=VDD}
-T {2 units: 40 uA tail} -40 -180 0 0 0.2 0.2 {}
+T {4 units: 80 uA tail, 0.1 V/ns slew on CC} -40 -180 0 0 0.2 0.2 {}
 C {devices/phv.sym} -1000 100 0 0 {name=MP1 w=20u l=500n ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u spiceprefix=X}
 N -980 70 -980 50 {lab=N1}
 C {lab_pin.sym} -980 50 3 0 {name=l33 sig_type=std_logic lab=N1}
@@ -107,7 +107,7 @@ N -980 130 -980 150 {lab=TAIL}
 C {lab_pin.sym} -980 150 1 0 {name=l35 sig_type=std_logic lab=TAIL}
 N -980 100 -960 100 {lab=TAIL}
 C {lab_pin.sym} -960 100 2 0 {name=l36 sig_type=std_logic lab=TAIL}
-T {input (FB): gm/Id ~9 at 22 uA} -940 60 0 0 0.2 0.2 {}
+T {input (FB): FB up, A up} -940 60 0 0 0.2 0.2 {}
 C {devices/phv.sym} -700 100 0 0 {name=MP2 w=20u l=500n ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u spiceprefix=X}
 N -680 70 -680 50 {lab=A}
 C {lab_pin.sym} -680 50 3 0 {name=l37 sig_type=std_logic lab=A}
@@ -118,7 +118,7 @@ C {lab_pin.sym} -680 150 1 0 {name=l39 sig_type=std_logic lab=TAIL}
 N -680 100 -660 100 {lab=TAIL}
 C {lab_pin.sym} -660 100 2 0 {name=l40 sig_type=std_logic lab=TAIL}
 T {input (VREF): own well, no body effect} -640 60 0 0 0.2 0.2 {}
-C {devices/nhv.sym} -1000 260 0 0 {name=MN3 w=10u l=500n ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u spiceprefix=X}
+C {devices/nhv.sym} -1000 260 0 0 {name=MN3 w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
 N -980 230 -980 210 {lab=N1}
 C {lab_pin.sym} -980 210 3 0 {name=l41 sig_type=std_logic lab=N1}
 N -1020 260 -1040 260 {lab=N1}
@@ -127,8 +127,8 @@ N -980 290 -980 310 {lab=VSS}
 C {lab_pin.sym} -980 310 1 0 {name=l43 sig_type=std_logic lab=VSS}
 N -980 260 -960 260 {lab=VSS}
 C {lab_pin.sym} -960 260 2 0 {name=l44 sig_type=std_logic lab=VSS}
-T {mirror load, short: pole > 1 GHz} -940 220 0 0 0.2 0.2 {}
-C {devices/nhv.sym} -700 260 0 0 {name=MN4 w=10u l=500n ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u spiceprefix=X}
+T {mirror load at MN5 density: no offset} -940 220 0 0 0.2 0.2 {}
+C {devices/nhv.sym} -700 260 0 0 {name=MN4 w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
 N -680 230 -680 210 {lab=A}
 C {lab_pin.sym} -680 210 3 0 {name=l45 sig_type=std_logic lab=A}
 N -720 260 -740 260 {lab=N1}
@@ -137,7 +137,7 @@ N -680 290 -680 310 {lab=VSS}
 C {lab_pin.sym} -680 310 1 0 {name=l47 sig_type=std_logic lab=VSS}
 N -680 260 -660 260 {lab=VSS}
 C {lab_pin.sym} -660 260 2 0 {name=l48 sig_type=std_logic lab=VSS}
-T {mirror load, short: pole > 1 GHz} -640 220 0 0 0.2 0.2 {}
+T {mirror load at MN5 density} -640 220 0 0 0.2 0.2 {}
 C {devices/nhv.sym} -400 260 0 0 {name=MNOFFA w=1u l=450n ng=1 as=340f ad=340f ps=2.68u pd=2.68u spiceprefix=X}
 N -380 230 -380 210 {lab=A}
 C {lab_pin.sym} -380 210 3 0 {name=l49 sig_type=std_logic lab=A}
@@ -148,7 +148,7 @@ C {lab_pin.sym} -380 310 1 0 {name=l51 sig_type=std_logic lab=VSS}
 N -380 260 -360 260 {lab=VSS}
 C {lab_pin.sym} -360 260 2 0 {name=l52 sig_type=std_logic lab=VSS}
 T {off: A to VSS} -340 220 0 0 0.2 0.2 {}
-C {devices/nhv.sym} -100 260 0 0 {name=MN5 w=30u l=450n ng=3 as=10.2p ad=10.2p ps=62.04u pd=62.04u spiceprefix=X}
+C {devices/nhv.sym} -100 260 0 0 {name=MN5 w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u spiceprefix=X}
 N -80 230 -80 210 {lab=N2}
 C {lab_pin.sym} -80 210 3 0 {name=l53 sig_type=std_logic lab=N2}
 N -120 260 -140 260 {lab=A}
@@ -157,8 +157,8 @@ N -80 290 -80 310 {lab=VSS}
 C {lab_pin.sym} -80 310 1 0 {name=l55 sig_type=std_logic lab=VSS}
 N -80 260 -60 260 {lab=VSS}
 C {lab_pin.sym} -60 260 2 0 {name=l56 sig_type=std_logic lab=VSS}
-T {1.8 mS ~ G diode gm: output pole ~150 MHz} -40 220 0 0 0.2 0.2 {}
-C {devices/phv.sym} -100 100 0 0 {name=MP3 w=20u l=450n ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u spiceprefix=X}
+T {inverting: A up, N2 down; 0.12 mA} -40 220 0 0 0.2 0.2 {}
+C {devices/phv.sym} -100 100 0 0 {name=MP3 w=6u l=450n ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u spiceprefix=X}
 N -80 70 -80 50 {lab=N2}
 C {lab_pin.sym} -80 50 3 0 {name=l57 sig_type=std_logic lab=N2}
 N -120 100 -140 100 {lab=N2}
@@ -167,7 +167,7 @@ N -80 130 -80 150 {lab=VDD}
 C {lab_pin.sym} -80 150 1 0 {name=l59 sig_type=std_logic lab=VDD}
 N -80 100 -60 100 {lab=VDD}
 C {lab_pin.sym} -60 100 2 0 {name=l60 sig_type=std_logic lab=VDD}
-T {mirror diode, short: fast} -40 60 0 0 0.2 0.2 {}
+T {mirror diode, 3.3:1 into MP4} -40 60 0 0 0.2 0.2 {}
 C {devices/phv.sym} 200 100 0 0 {name=MP4 w=20u l=450n ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u spiceprefix=X}
 N 220 70 220 50 {lab=G}
 C {lab_pin.sym} 220 50 3 0 {name=l61 sig_type=std_logic lab=G}
@@ -177,8 +177,8 @@ N 220 130 220 150 {lab=VDD}
 C {lab_pin.sym} 220 150 1 0 {name=l63 sig_type=std_logic lab=VDD}
 N 220 100 240 100 {lab=VDD}
 C {lab_pin.sym} 240 100 2 0 {name=l64 sig_type=std_logic lab=VDD}
-T {1:1, subtracts from Ib} 260 60 0 0 0.2 0.2 {}
-C {devices/phv.sym} 500 100 0 0 {name=MPD w=30u l=450n ng=3 as=10.2p ad=10.2p ps=62.04u pd=62.04u spiceprefix=X}
+T {inverting: N2 down, G up} 260 60 0 0 0.2 0.2 {}
+C {devices/phv.sym} 500 100 0 0 {name=MPD w=20u l=450n ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u spiceprefix=X}
 N 520 70 520 50 {lab=G}
 C {lab_pin.sym} 520 50 3 0 {name=l65 sig_type=std_logic lab=G}
 N 480 100 460 100 {lab=G}
@@ -187,7 +187,7 @@ N 520 130 520 150 {lab=VDD}
 C {lab_pin.sym} 520 150 1 0 {name=l67 sig_type=std_logic lab=VDD}
 N 520 100 540 100 {lab=VDD}
 C {lab_pin.sym} 540 100 2 0 {name=l68 sig_type=std_logic lab=VDD}
-T {G diode: pass/20, low-Z gate} 560 60 0 0 0.2 0.2 {}
+T {G diode: pass/30, low-Z gate} 560 60 0 0 0.2 0.2 {}
 C {devices/nhv.sym} 200 260 0 0 {name=MNB w=120u l=1u ng=30 as=40.8p ad=40.8p ps=260.4u pd=260.4u spiceprefix=X}
 N 220 230 220 210 {lab=G}
 C {lab_pin.sym} 220 210 3 0 {name=l69 sig_type=std_logic lab=G}
@@ -197,7 +197,7 @@ N 220 290 220 310 {lab=VSS}
 C {lab_pin.sym} 220 310 1 0 {name=l71 sig_type=std_logic lab=VSS}
 N 220 260 240 260 {lab=VSS}
 C {lab_pin.sym} 240 260 2 0 {name=l72 sig_type=std_logic lab=VSS}
-T {30 units, Ib 0.6 mA: pass limit ~12 mA} 260 220 0 0 0.2 0.2 {}
+T {30 units, 0.6 mA: limit 18 mA at enable} 260 220 0 0 0.2 0.2 {}
 C {devices/phv.sym} 500 -60 0 0 {name=MPOFFG w=10u l=450n ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u spiceprefix=X}
 N 520 -90 520 -110 {lab=G}
 C {lab_pin.sym} 520 -110 3 0 {name=l73 sig_type=std_logic lab=G}
@@ -217,7 +217,7 @@ N 820 130 820 150 {lab=VDD}
 C {lab_pin.sym} 820 150 1 0 {name=l79 sig_type=std_logic lab=VDD}
 N 820 100 840 100 {lab=VDD}
 C {lab_pin.sym} 840 100 2 0 {name=l80 sig_type=std_logic lab=VDD}
-T {pass 600u: 8.5 mA at Vsd 0.7 V (2.7 V rail)} 860 60 0 0 0.2 0.2 {}
+T {inverting: G up, VCC down; 27..33 mA at Vsd 0.5 V with G at 0.3 V (ss)} 860 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CPG model=cparasitic C=50f spiceprefix=X}
 N 600 270 600 250 {lab=G}
 C {lab_pin.sym} 600 250 3 0 {name=l81 sig_type=std_logic lab=G}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 1120 -250 1 0 {name=l93 sig_type=std_logic lab=VX}
 N 1120 -300 1140 -300 {lab=VSS}
 C {lab_pin.sym} 1140 -300 2 0 {name=l94 sig_type=std_logic lab=VSS}
 T {level shift, 5x MNCL} 1160 -340 0 0 0.2 0.2 {}
-C {devices/nhv.sym} 1100 20 0 0 {name=MNC2 w=60u l=450n ng=6 as=20.4p ad=20.4p ps=124.1u pd=124.1u spiceprefix=X}
+C {devices/nhv.sym} 1100 20 0 0 {name=MNC2 w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u spiceprefix=X}
 N 1120 -10 1120 -30 {lab=VX}
 C {lab_pin.sym} 1120 -30 3 0 {name=l95 sig_type=std_logic lab=VX}
 N 1080 20 1060 20 {lab=VX}
@@ -263,7 +263,7 @@ N 1120 50 1120 70 {lab=VSS}
 C {lab_pin.sym} 1120 70 1 0 {name=l97 sig_type=std_logic lab=VSS}
 N 1120 20 1140 20 {lab=VSS}
 C {lab_pin.sym} 1140 20 2 0 {name=l98 sig_type=std_logic lab=VSS}
-T {MN5 replica at 1/40 density} 1160 -20 0 0 0.2 0.2 {}
+T {MN5 replica at 1/50 density} 1160 -20 0 0 0.2 0.2 {}
 C {devices/nhv.sym} 1100 260 0 0 {name=MNCL w=2u l=450n ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
 N 1120 230 1120 210 {lab=VDD}
 C {lab_pin.sym} 1120 210 3 0 {name=l99 sig_type=std_logic lab=VDD}
@@ -316,12 +316,12 @@ C {lab_pin.sym} -100 450 3 0 {name=l115 sig_type=std_logic lab=FB}
 N -100 530 -100 550 {lab=VS}
 C {lab_pin.sym} -100 550 1 0 {name=l116 sig_type=std_logic lab=VS}
 T {0.4 pF: cancels FB pole; bottom plate on VS} -80 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 500 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 500 0 0 {name=CC model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 N 200 470 200 450 {lab=CZ}
 C {lab_pin.sym} 200 450 3 0 {name=l117 sig_type=std_logic lab=CZ}
 N 200 530 200 550 {lab=VCC}
 C {lab_pin.sym} 200 550 1 0 {name=l118 sig_type=std_logic lab=VCC}
-T {Miller 0.6 pF: UGF ~45 MHz; bottom plate on VCC} 220 480 0 0 0.2 0.2 {}
+T {Miller 0.8 pF: UGF 38..76 MHz; bottom plate on VCC} 220 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=RZ w=1u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 300 470 300 450 {lab=CZ}
 C {lab_pin.sym} 300 450 3 0 {name=l119 sig_type=std_logic lab=CZ}
@@ -370,3 +370,138 @@ C {lab_pin.sym} 500 450 3 0 {name=l133 sig_type=std_logic lab=VCC}
 N 500 530 500 550 {lab=VSS}
 C {lab_pin.sym} 500 550 1 0 {name=l134 sig_type=std_logic lab=VSS}
 T {rail wire} 520 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 700 0 0 {name=CDA1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+N 1100 670 1100 650 {lab=VCC}
+C {lab_pin.sym} 1100 650 3 0 {name=l135 sig_type=std_logic lab=VCC}
+N 1100 730 1100 750 {lab=CDM}
+C {lab_pin.sym} 1100 750 1 0 {name=l136 sig_type=std_logic lab=CDM}
+T {damping arm 5 pF} 1120 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 700 0 0 {name=CDA2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+N 1200 670 1200 650 {lab=VCC}
+C {lab_pin.sym} 1200 650 3 0 {name=l137 sig_type=std_logic lab=VCC}
+N 1200 730 1200 750 {lab=CDM}
+C {lab_pin.sym} 1200 750 1 0 {name=l138 sig_type=std_logic lab=CDM}
+T {damping arm 5 pF} 1220 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 700 0 0 {name=CDA3 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+N 1300 670 1300 650 {lab=VCC}
+C {lab_pin.sym} 1300 650 3 0 {name=l139 sig_type=std_logic lab=VCC}
+N 1300 730 1300 750 {lab=CDM}
+C {lab_pin.sym} 1300 750 1 0 {name=l140 sig_type=std_logic lab=CDM}
+T {damping arm 5 pF} 1320 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 700 0 0 {name=RDA w=10u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1400 670 1400 650 {lab=CDM}
+C {lab_pin.sym} 1400 650 3 0 {name=l141 sig_type=std_logic lab=CDM}
+N 1400 730 1400 750 {lab=VSS}
+C {lab_pin.sym} 1400 750 1 0 {name=l142 sig_type=std_logic lab=VSS}
+T {about 60 ohm: damps the rail near 170 MHz} 1420 680 0 0 0.2 0.2 {}
+C {devices/phv.sym} -1000 900 0 0 {name=MPXR w=2u l=1u ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
+N -980 870 -980 850 {lab=XR}
+C {lab_pin.sym} -980 850 3 0 {name=l143 sig_type=std_logic lab=XR}
+N -1020 900 -1040 900 {lab=PB}
+C {lab_pin.sym} -1040 900 0 0 {name=l144 sig_type=std_logic lab=PB}
+N -980 930 -980 950 {lab=VDD}
+C {lab_pin.sym} -980 950 1 0 {name=l145 sig_type=std_logic lab=VDD}
+N -980 900 -960 900 {lab=VDD}
+C {lab_pin.sym} -960 900 2 0 {name=l146 sig_type=std_logic lab=VDD}
+T {1/5 unit: 4 uA} -940 860 0 0 0.2 0.2 {}
+C {devices/nhv.sym} -700 900 0 0 {name=MN5R w=2u l=1u ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
+N -680 870 -680 850 {lab=XR}
+C {lab_pin.sym} -680 850 3 0 {name=l147 sig_type=std_logic lab=XR}
+N -720 900 -740 900 {lab=A}
+C {lab_pin.sym} -740 900 0 0 {name=l148 sig_type=std_logic lab=A}
+N -680 930 -680 950 {lab=VSS}
+C {lab_pin.sym} -680 950 1 0 {name=l149 sig_type=std_logic lab=VSS}
+N -680 900 -660 900 {lab=VSS}
+C {lab_pin.sym} -660 900 2 0 {name=l150 sig_type=std_logic lab=VSS}
+T {MN5/5: XR high once MN5 is below 20 uA} -640 860 0 0 0.2 0.2 {}
+C {devices/nhv.sym} -400 900 0 0 {name=MNOFFX w=1u l=450n ng=1 as=340f ad=340f ps=2.68u pd=2.68u spiceprefix=X}
+N -380 870 -380 850 {lab=XR}
+C {lab_pin.sym} -380 850 3 0 {name=l151 sig_type=std_logic lab=XR}
+N -420 900 -440 900 {lab=ENB}
+C {lab_pin.sym} -440 900 0 0 {name=l152 sig_type=std_logic lab=ENB}
+N -380 930 -380 950 {lab=VSS}
+C {lab_pin.sym} -380 950 1 0 {name=l153 sig_type=std_logic lab=VSS}
+N -380 900 -360 900 {lab=VSS}
+C {lab_pin.sym} -360 900 2 0 {name=l154 sig_type=std_logic lab=VSS}
+T {off: XR to VSS} -340 860 0 0 0.2 0.2 {}
+C {devices/nhv.sym} -100 900 0 0 {name=MNXE w=20u l=450n ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u spiceprefix=X}
+N -80 870 -80 850 {lab=G}
+C {lab_pin.sym} -80 850 3 0 {name=l155 sig_type=std_logic lab=G}
+N -120 900 -140 900 {lab=HB}
+C {lab_pin.sym} -140 900 0 0 {name=l156 sig_type=std_logic lab=HB}
+N -80 930 -80 950 {lab=GX}
+C {lab_pin.sym} -80 950 1 0 {name=l157 sig_type=std_logic lab=GX}
+N -80 900 -60 900 {lab=VSS}
+C {lab_pin.sym} -60 900 2 0 {name=l158 sig_type=std_logic lab=VSS}
+T {dropout: on at low headroom only} -40 860 0 0 0.2 0.2 {}
+C {devices/nhv.sym} 200 900 0 0 {name=MNXB w=20u l=450n ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u spiceprefix=X}
+N 220 870 220 850 {lab=GX}
+C {lab_pin.sym} 220 850 3 0 {name=l159 sig_type=std_logic lab=GX}
+N 180 900 160 900 {lab=XR}
+C {lab_pin.sym} 160 900 0 0 {name=l160 sig_type=std_logic lab=XR}
+N 220 930 220 950 {lab=VSS}
+C {lab_pin.sym} 220 950 1 0 {name=l161 sig_type=std_logic lab=VSS}
+N 220 900 240 900 {lab=VSS}
+C {lab_pin.sym} 240 900 2 0 {name=l162 sig_type=std_logic lab=VSS}
+T {dropout: pulls G past MPD to 0.3 V} 260 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 900 0 0 {name=RLS w=1u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 500 870 500 850 {lab=VCC}
+C {lab_pin.sym} 500 850 3 0 {name=l163 sig_type=std_logic lab=VCC}
+N 500 930 500 950 {lab=VLS}
+C {lab_pin.sym} 500 950 1 0 {name=l164 sig_type=std_logic lab=VLS}
+T {25k: sense 0.5 V below VCC} 520 880 0 0 0.2 0.2 {}
+C {devices/nhv.sym} 800 900 0 0 {name=MNLB w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
+N 820 870 820 850 {lab=VLS}
+C {lab_pin.sym} 820 850 3 0 {name=l165 sig_type=std_logic lab=VLS}
+N 780 900 760 900 {lab=IBL}
+C {lab_pin.sym} 760 900 0 0 {name=l166 sig_type=std_logic lab=IBL}
+N 820 930 820 950 {lab=VSS}
+C {lab_pin.sym} 820 950 1 0 {name=l167 sig_type=std_logic lab=VSS}
+N 820 900 840 900 {lab=VSS}
+C {lab_pin.sym} 840 900 2 0 {name=l168 sig_type=std_logic lab=VSS}
+T {1 unit: 20 uA through RLS} 860 860 0 0 0.2 0.2 {}
+C {devices/phv.sym} 1100 900 0 0 {name=MPH w=4u l=450n ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
+N 1120 870 1120 850 {lab=H}
+C {lab_pin.sym} 1120 850 3 0 {name=l169 sig_type=std_logic lab=H}
+N 1080 900 1060 900 {lab=VLS}
+C {lab_pin.sym} 1060 900 0 0 {name=l170 sig_type=std_logic lab=VLS}
+N 1120 930 1120 950 {lab=VDD}
+C {lab_pin.sym} 1120 950 1 0 {name=l171 sig_type=std_logic lab=VDD}
+N 1120 900 1140 900 {lab=VDD}
+C {lab_pin.sym} 1140 900 2 0 {name=l172 sig_type=std_logic lab=VDD}
+T {headroom: H high above 0.35..0.55 V} 1160 860 0 0 0.2 0.2 {}
+C {devices/nhv.sym} 1400 900 0 0 {name=MNH w=2u l=1u ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
+N 1420 870 1420 850 {lab=H}
+C {lab_pin.sym} 1420 850 3 0 {name=l173 sig_type=std_logic lab=H}
+N 1380 900 1360 900 {lab=IBL}
+C {lab_pin.sym} 1360 900 0 0 {name=l174 sig_type=std_logic lab=IBL}
+N 1420 930 1420 950 {lab=VSS}
+C {lab_pin.sym} 1420 950 1 0 {name=l175 sig_type=std_logic lab=VSS}
+N 1420 900 1440 900 {lab=VSS}
+C {lab_pin.sym} 1440 900 2 0 {name=l176 sig_type=std_logic lab=VSS}
+T {half unit: 10 uA} 1460 860 0 0 0.2 0.2 {}
+C {devices/phv.sym} -1000 1100 0 0 {name=MPHI w=2u l=450n ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
+N -980 1070 -980 1050 {lab=HB}
+C {lab_pin.sym} -980 1050 3 0 {name=l177 sig_type=std_logic lab=HB}
+N -1020 1100 -1040 1100 {lab=H}
+C {lab_pin.sym} -1040 1100 0 0 {name=l178 sig_type=std_logic lab=H}
+N -980 1130 -980 1150 {lab=VDD}
+C {lab_pin.sym} -980 1150 1 0 {name=l179 sig_type=std_logic lab=VDD}
+N -980 1100 -960 1100 {lab=VDD}
+C {lab_pin.sym} -960 1100 2 0 {name=l180 sig_type=std_logic lab=VDD}
+T {headroom inverter} -940 1060 0 0 0.2 0.2 {}
+C {devices/nhv.sym} -700 1100 0 0 {name=MNHI w=1u l=450n ng=1 as=340f ad=340f ps=2.68u pd=2.68u spiceprefix=X}
+N -680 1070 -680 1050 {lab=HB}
+C {lab_pin.sym} -680 1050 3 0 {name=l181 sig_type=std_logic lab=HB}
+N -720 1100 -740 1100 {lab=H}
+C {lab_pin.sym} -740 1100 0 0 {name=l182 sig_type=std_logic lab=H}
+N -680 1130 -680 1150 {lab=VSS}
+C {lab_pin.sym} -680 1150 1 0 {name=l183 sig_type=std_logic lab=VSS}
+N -680 1100 -660 1100 {lab=VSS}
+C {lab_pin.sym} -660 1100 2 0 {name=l184 sig_type=std_logic lab=VSS}
+T {headroom inverter} -640 1060 0 0 0.2 0.2 {}
+T {Polarity: FB to A non-inverting, A to G non-inverting (MN5 and the MP3:MP4 mirror each invert),
+G to VCC inverting, so CC closes a negative loop around the second stage and the pass device.} -1200 -720 0 0 0.25 0.25 {}
+T {MPD sets the gate's impedance and, at large headroom, the 18 mA limit (30 x MNB). Once the headroom
+falls below about 0.4 V and MN5 has turned off, MNXE and MNXB pull G past MPD to within 0.3 V of VSS.
+The limit therefore holds at enable, where the headroom is large, and does not return in dropout.} -1200 -640 0 0 0.25 0.25 {}
