@@ -17,7 +17,9 @@ ciref iref 0 1p
 vbias vddp vddb 0
 xbias vddb 0 en iref vb vbuf vcas vref ibl vb aco_bias
 xldo vddp 0 en vref ibl vcc vcc aco_ldo
-xcore resp c vcc vb 0 t0 t1 aco_core
+xcore resp c vcc vb vsscc t0 t1 aco_core
+* ammeter in the core's own ground
+vsc vsscc 0 0
 * trim code 1 strapped
 rt0 vddb t0 1k
 rt1 t1 0 1k
@@ -26,14 +28,13 @@ xbuf vddp 0 c vbuf vcas outp aco_buf
 rload outp 0 50
 
 .save v(vb) v(vref) v(vcc) v(iref) v(c) v(xcore.e) i(vbias)
-.save @q.xcore.xq1.qnpn13g2[ic] @q.xcore.xq2.qnpn13g2[ic] @q.xcore.xq3.qnpn13g2[ic] @q.xcore.xq4.qnpn13g2[ic]
-.save @q.xcore.xq5.qnpn13g2[ic] @q.xcore.xq6.qnpn13g2[ic] @q.xcore.xq7.qnpn13g2[ic] @q.xcore.xq8.qnpn13g2[ic]
+.save i(vsc) v(t0) v(vddb)
 
 .control
 set num_threads=1
 tran 0.5n 600n
-* core current as the sum of the eight core devices' collector currents
-let icore = 1e3*(@q.xcore.xq1.qnpn13g2[ic] + @q.xcore.xq2.qnpn13g2[ic] + @q.xcore.xq3.qnpn13g2[ic] + @q.xcore.xq4.qnpn13g2[ic] + @q.xcore.xq5.qnpn13g2[ic] + @q.xcore.xq6.qnpn13g2[ic] + @q.xcore.xq7.qnpn13g2[ic] + @q.xcore.xq8.qnpn13g2[ic])
+* core current: its ground current less the trim strap's divider current
+let icore = 1e3*(i(vsc) - (v(vddb) - v(t0))/1k)
 let vce = v(c) - v(xcore.e)
 let ibias = 1e3*i(vbias)
 * a failed meas leaves these sentinels, which print as failures

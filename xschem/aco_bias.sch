@@ -459,19 +459,19 @@ C {devices/lab_pin.sym} 420 600 0 1 {name=l_qb_s lab=VSS}
 T {64 units at IQB/64: density 1/64 of QA.
 Units set the PTAT mismatch (0.9% with 16 + 64)} 300 662 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/rppd.sym} 720 600 0 0 {name=R1 w=3u l=138u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 600 0 0 {name=R1 w=3u l=120.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 720 570 720 550 {lab=EC}
 C {devices/lab_pin.sym} 720 550 3 0 {name=l_r1_p lab=EC}
 N 720 630 720 650 {lab=ER}
 C {devices/lab_pin.sym} 720 650 1 0 {name=l_r1_m lab=ER}
-T {12 k: VT ln 64 / R1 = 9.1 uA at 27 C} 660 662 0 0 0.22 0.22 {}
+T {10.4 k: VT ln 64 / R1 = 10.3 uA at 27 C} 660 662 0 0 0.22 0.22 {}
 
 C {sg13g2_pr/rppd.sym} 1080 600 0 0 {name=R0 w=3u l=47.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1080 570 1080 550 {lab=ER}
 C {devices/lab_pin.sym} 1080 550 3 0 {name=l_r0_p lab=ER}
 N 1080 630 1080 650 {lab=VSS}
 C {devices/lab_pin.sym} 1080 650 1 0 {name=l_r0_m lab=VSS}
-T {4.2 k: sets Ic = 48 x IQA (7.0 mA)} 1020 662 0 0 0.22 0.22 {}
+T {4.2 k: sets Ic = 48 x IQA (7.9 mA) with the core one density term below} 1020 662 0 0 0.22 0.22 {}
 
 C {devices/phv.sym} 1440 600 0 0 {name=MP2 w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=104u pd=83u spiceprefix=X}
 N 1460 570 1460 550 {lab=GN}
@@ -523,7 +523,7 @@ N 0 930 0 950 {lab=H[8:1]}
 C {devices/lab_pin.sym} 0 950 1 0 {name=l_rhe_m lab=H[8:1]}
 T {8 units of 12 RE (the core's RE at 1/12 width)} -60 962 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/rppd.sym} 360 900 0 0 {name=RHC[7:0] w=0.92u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 900 0 0 {name=RHC[7:0] w=1.333u l=1.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 360 870 360 850 {lab=H[15:8]}
 C {devices/lab_pin.sym} 360 850 3 0 {name=l_rhc_p lab=H[15:8]}
 N 360 930 360 950 {lab=M,H[15:9]}
