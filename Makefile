@@ -55,7 +55,7 @@ CROSSING_BENCHES := core_port ldo_loop bias_loop bias_mm osc
 crossings: netlists gds
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner \
 	    | tee build/crossings/$$bench.$$corner.log; \
 	done; done
 

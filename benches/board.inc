@@ -1,12 +1,15 @@
 * Board around the macro: supply, reference current, enable driver, trim straps, bond wires,
 * resonator on its 50 ohm line, 50 ohm load and thermal-noise sources.
 * The including deck defines: vsup (3.3 V rail source node), ven (EN driver source
-* node), .param detune (1 = resonator on fres) and with_dr (0 = DR removed), and hangs
+* node), .param detune (1 = resonator on fres), with_dr (0 = DR removed) and noise (1 = the
+* thermal-noise sources on, 0 = off for the decks that a start burst starts), and hangs
 * the resonator or its own port on node line; trim_code comes from the trim search.
 
 .param fres=6e9
 .include $ROOT/benches/wires.inc
-.param tsn=20p kb=1.380649e-23
+.param tsn=20p tns=5p kb=1.380649e-23
+* with the noise off, one sample a second: no sample breakpoints in the run
+.param tsrc={noise > 0.5 ? tsn : 1}
 .param trim0={trim_code - 2*floor(trim_code/2)} trim1={floor(trim_code/2)}
 .csparam fres={fres}
 .csparam fdr={fres*detune}
@@ -47,8 +50,12 @@ rload load loadn 50
 
 * THERMAL NOISE: sampled Gaussian sources, 2kTR/TS variance, at the bench temperature.
 * Their 1.3 ps delay keeps their breakpoints off the round-number PWL corners: a near
-* coincidence of two breakpoints ends the run with "timestep too small".
-vnr2 nr2 0 dc 0 trrandom(2 {tsn} 1.3p 1 0)
-bnload loadn 0 v = v(nr2)*sqrt(2*kb*(temper+273.15)*50/tsn)
+* coincidence of two breakpoints ends the run with "timestep too small". Each held sample
+* passes a 5 ps RC (tns), so that the circuit sees a ramp, not a step: with bare steps ngspice
+* stopped at a sample time in the buffer's HBTs. At 6 GHz the RC takes 0.15 dB off the density.
+vnr2 nr2s 0 dc 0 trrandom(2 {tsrc} 1.3p 1 0)
+rnr2 nr2s nr2 1k
+cnr2 nr2 0 {tns/1k}
+bnload loadn 0 v = noise*v(nr2)*sqrt(2*kb*(temper+273.15)*50/tsn)
 
 .include $ROOT/benches/resonator.inc

@@ -1,5 +1,5 @@
 AreaCoreOscillator with its resonator 5% off: the frequency follows the resonator
-.param detune=1.05 with_dr=1
+.param detune=1.05 with_dr=1 noise=1
 .include $ROOT/spice/aco_top.spice
 .include $ROOT/benches/board.inc
 xres line resonator

@@ -1,8 +1,5 @@
 AreaCoreOscillator LDO loop gain, supply rejection and load step, loaded by the core
 .include $ROOT/benches/wires.inc
-* The operating point starts from the settled typical state: from all zeros, Newton drives the
-* npn13G2 self-heating nodes to NaN and gmin and source stepping never recover (fast_cold).
-.include $ROOT/benches/ldo_loop.ns
 
 * supply: source resistance and bond wire
 vsup vs 0 dc {vdd} ac 0
@@ -38,6 +35,12 @@ rterm term 0 50
 
 .control
 set num_threads=1
+* operating point: Newton, then a 300 ns pseudo-transient with the sources ramped over 100 ns
+* (optran), with gmin 1 nS across each junction (default 1 pS). At the default gmin, or with the
+* pseudo-transient alone, the fast crossings stopped with NaN in every node voltage; gmin and source
+* stepping ran past the time limit at fast_cold. 1 nA per volt against microamperes.
+option gmin=1e-9
+optran 1 0 0 100p 300n 100n
 op
 let vccv = v(vcc)
 let gatev = v(xldo.g)

@@ -1,5 +1,5 @@
 AreaCoreOscillator with the resonator taken off its line: the macro must stay quiet
-.param detune=1 with_dr=0
+.param detune=1 with_dr=0 noise=1
 .include $ROOT/spice/aco_top.spice
 .include $ROOT/benches/board.inc
 xres line resonator

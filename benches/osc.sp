@@ -1,5 +1,5 @@
 AreaCoreOscillator settled oscillation: resonator started near final amplitude
-.param detune=1 with_dr=1
+.param detune=1 with_dr=1 noise=0
 .include $ROOT/spice/aco_top.spice
 .include $ROOT/benches/board.inc
 .include $ROOT/benches/burst.inc
@@ -19,6 +19,12 @@ save v(load) v(loadn) v(vsup1) v(vsup) v(irefp) v(vsscp) v(vssp)
 + v(xdut.xbias.cr) v(xdut.xbias.er) v(xdut.xbias.cc) v(xdut.xbias.ec) v(xdut.xbias.cr2) v(xdut.xbias.er2)
 * the core's emitter current returns through its own ground wires; the trim straps' divider currents are taken off
 save i(lvssc) v(t0p) v(t1p) v(vsup1) v(xdut.vb) v(resp)
+* operating point: Newton, then a 300 ns pseudo-transient with the sources ramped over 100 ns
+* (optran), with gmin 1 nS across each junction (default 1 pS). At the default gmin, or with the
+* pseudo-transient alone, the fast crossings stopped with NaN in every node voltage; gmin and source
+* stepping ran past the time limit at fast_cold. 1 nA per volt against microamperes.
+option gmin=1e-9
+optran 1 0 0 100p 300n 100n
 tran 1p 140n 90n 1p
 let vout = v(load) - v(loadn)
 let isup = (v(vsup) - v(vsup1))/0.1

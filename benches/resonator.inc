@@ -10,10 +10,14 @@ rout dr1 dr2 {1e-3 + with_dr*1e12}
 xth2 dr2 th2 tline50 td=20p
 cblk th2 term 10p
 rterm term termn 50
-vnr1 nr1 0 dc 0 trrandom(2 {tsn} 1.3p 1 0)
-vnr3 nr3 0 dc 0 trrandom(2 {tsn} 1.3p 1 0)
-bnterm termn 0 v = v(nr1)*sqrt(2*kb*(temper+273.15)*50/tsn)
-bndr dr1 dr2 i = v(nr3)*sqrt(2*kb*(temper+273.15)/(100*tsn))
+vnr1 nr1s 0 dc 0 trrandom(2 {tsrc} 1.3p 1 0)
+rnr1 nr1s nr1 1k
+cnr1 nr1 0 {tns/1k}
+vnr3 nr3s 0 dc 0 trrandom(2 {tsrc} 1.3p 1 0)
+rnr3 nr3s nr3 1k
+cnr3 nr3 0 {tns/1k}
+bnterm termn 0 v = noise*v(nr1)*sqrt(2*kb*(temper+273.15)*50/tsn)
+bndr dr1 dr2 i = noise*v(nr3)*sqrt(2*kb*(temper+273.15)/(100*tsn))
 * start burst across the DR (benches/burst.inc sets it)
 bburst dr2 dr1 i = (time < tburst) ? iburst*sin(2*3.141592653589793*fres*detune*time) : 0
 .ends resonator

@@ -1,5 +1,5 @@
 AreaCoreOscillator start-up: ramped supply, then EN
-.param detune=1 with_dr=1
+.param detune=1 with_dr=1 noise=1
 .include $ROOT/spice/aco_top.spice
 .include $ROOT/benches/board.inc
 xres line resonator

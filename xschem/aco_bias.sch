@@ -263,7 +263,7 @@ N 20 0 60 0 {lab=VDD}
 C {devices/lab_pin.sym} 60 0 0 1 {name=l_mpb_b lab=VDD}
 T {10 fingers: 100 uA to the buffer reference} -60 62 0 0 0.22 0.22 {}
 
-C {devices/phv.sym} 360 0 0 0 {name=MPV w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u spiceprefix=X}
+C {devices/phv.sym} 360 0 0 0 {name=MPV w=60u l=1u ng=15 as=12p ad=12p ps=70u pd=70u spiceprefix=X}
 N 380 -30 380 -50 {lab=VCAS}
 C {devices/lab_pin.sym} 380 -50 3 0 {name=l_mpv_d lab=VCAS}
 N 340 0 320 0 {lab=PI}
@@ -272,7 +272,8 @@ N 380 30 380 50 {lab=VDD}
 C {devices/lab_pin.sym} 380 50 1 0 {name=l_mpv_s lab=VDD}
 N 380 0 420 0 {lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l_mpv_b lab=VDD}
-T {5 fingers: 50 uA} 300 62 0 0 0.22 0.22 {}
+T {15 fingers: 150 uA, VCAS up over CCAS in 20 ns:
+a 50 uA feed left the buffer saturated for 60 ns} 300 62 0 0 0.22 0.22 {}
 
 C {devices/phv.sym} 720 0 0 0 {name=MPL w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u spiceprefix=X}
 N 740 -30 740 -50 {lab=IBL}
@@ -309,15 +310,15 @@ N 1460 0 1500 0 {lab=VDD}
 C {devices/lab_pin.sym} 1500 0 0 1 {name=l_mpd_b lab=VDD}
 T {50 uA constant: a clean VBE in QD} 1380 62 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RV w=0.5u l=42u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RV w=0.5u l=19.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1800 -30 1800 -50 {lab=VCAS}
 C {devices/lab_pin.sym} 1800 -50 3 0 {name=l_rv_p lab=VCAS}
 N 1800 30 1800 50 {lab=VN}
 C {devices/lab_pin.sym} 1800 50 1 0 {name=l_rv_m lab=VN}
-T {22 k x 50 uA = 1.1 V:
-buffer input VCE plus its RE drop} 1740 62 0 0 0.22 0.22 {}
+T {10 k x 150 uA = 1.5 V: the buffer HBTs at VCE 1.0 V;
+at 0.62 V they saturated on each 6 GHz peak} 1740 62 0 0 0.22 0.22 {}
 
-C {devices/nhv.sym} 2160 0 0 0 {name=MNV w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u spiceprefix=X}
+C {devices/nhv.sym} 2160 0 0 0 {name=MNV w=9u l=0.45u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u spiceprefix=X}
 N 2180 -30 2180 -50 {lab=VN}
 C {devices/lab_pin.sym} 2180 -50 3 0 {name=l_mnv_d lab=VN}
 N 2140 0 2120 0 {lab=VN}

@@ -40,8 +40,20 @@ VB sources, that was not kept in the project; every other figure comes from a be
   default solver in the osc and pushing decks, which start from an operating point; KLU stays in the decks
   that start from a ramped supply.
 - **A 60 mA start burst overdrove the buffer** and ngspice stopped with "timestep too small" (osc at tt). Fix:
-  30 mA, which starts the resonator just below its final amplitude. At fast_cold the 30 mA burst still stops
-  the run (listed in signoff/pending).
+  30 mA, which starts the resonator just below its final amplitude.
+- **Runs stopped at the noise sources' sample times.** With the bias and LDO of the first cuts in place,
+  no_resonator, startup and osc at tt stopped with "timestep too small" in an npn13G2 of the buffer or the
+  core, and every stop (23.7413, 30.7613, 83.6213, 98.0613, 213.6613 ns) fell on a sample time of the
+  trrandom sources (1.3 ps plus a multiple of 20 ps); a 100 kohm leak on the buffer's collector node did not
+  move the first stop. Fix: each held sample reaches the circuit through a 5 ps RC, and the decks that a start
+  burst starts (osc, pushing) run with the noise sources off (noise = 0: one sample a second). no_resonator
+  then runs at all four corners.
+- **The enabled macro's operating point fell into the bias block's zero-current state** (osc and pushing at
+  tt: gmin and source stepping and the default pseudo-transient all failed; VBUF 0.05 V, VREF 0.12 V). The
+  ldo_loop deck had used nodesets taken from an op of an earlier netlist, which no longer matched the blocks.
+  Fix: a 300 ns pseudo-transient with the sources ramped over 100 ns (optran) in osc, pushing and ldo_loop,
+  and gmin 1 nS, without which the pseudo-transient stopped at fast_cold in the bias's 20 uA VBE replica QG.
+  ldo_loop at tt: phase margin 89.02 degrees before the gmin change and 88.88 after.
 - **The pushing deck wrote one file for four rails:** ngspice read `$rail.txt` as a variable named `rail.txt`.
   Fix: file names without a suffix.
 - **The detuned run was too short to judge.** At 300 ns the tt output was -44 dBm and passed the -40 dBm row,
@@ -71,6 +83,19 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
 - **Attempt 3: a two-bit emitter trim.** Switched cap_cmim in parallel with C_E, picked at each corner by the
   trim search of every whole-macro bench. In the same exploration deck: G_eff 3.67, 3.09, 2.93 and 3.02 at
   codes 1, 0, 0 and 3 (printed line 1.85 nH, th1 87.5 degrees). This is the design.
+
+## Core window on the drawn core
+
+- **The drawn core's wiring moved the window.** With the core extracted (C only, 272 fF of wiring), the board
+  values chosen on the schematic core (printed line 1.85 nH, th1 87.5 degrees) gave Z_dev -46.0-2.6j,
+  -40.2+6.1j, -39.3+7.3j ohm and G_eff 7.65, 3.29, 2.82 at tt, slow_cold and slow_hot, and at fast_cold no
+  trim code with a positive start gain (code 3: -51.3-8.4j ohm); R_dev at an X_dev crossing reached -47.9 ohm
+  there, past the stability bound (core_port of the sign-off run before this change). Fix (board values
+  only, not a fourth attempt on the core): a grid over the printed line and th1 on the drawn core's port
+  data gave 1.45 nH and 137.5 degrees. core_port on the extracted core then gives G_eff 2.62, 2.24, 1.92 and
+  2.14 at codes 1, 0, 0 and 3, with R_dev at any crossing no lower than -40.8 ohm; the loop phase is -8.7,
+  -48.1, -55.0 and +9.6 degrees. slow_hot stays below the row's 2 (signoff/pending): both slow corners sit
+  at code 0, the bottom of the bank, so the bank's range, not th1, is what is short.
 
 ## Core trim bank
 
@@ -104,6 +129,11 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
   emitter resistor. The input HBT saturates briefly at peak current (H2 near -22 dBc).
 - **aco_bias:** base-current copy resistors made the mirror overshoot 9 to 13% at start-up (removed); 5 pF
   directly on VB left 25 to 36 degrees of loop margin (helper current raised, 0.5 pF on the buffer loop).
+- **The buffer's HBTs saturated for 60 ns at power-up.** VCAS charged the buffer's 1.5 pF cascode-gate
+  capacitor from a 50 uA feed, and VBUF, driven by its follower, came up first: at 98 ns after the supply
+  ramp the buffer's collector node stood 0.11 V above its emitter, with VCAS at 1.27 V of its 2.0 V
+  (no_resonator at tt, buffer nodes saved), and ngspice stopped there. Fix: a 150 uA feed (15 PMOS fingers),
+  RV 7.3 kohm and the replica NMOS at three fingers, so that VCAS keeps its 2.0 V and comes up in about 20 ns.
 - **aco_bias soft start too slow.** VREF is half of VCAS, and the buffer's 3.75 pF VCAS decoupling charged
   through 5 kohm, so VCC reached 1.8 V some 110 ns after EN. The decoupling was cut to 1.5 pF.
 - **aco_ldo:** a lightly damped inner Miller loop (1 um stage-1 devices) was fixed with 0.5 um devices and a
