@@ -97,17 +97,23 @@ def osc(folder):
 
 
 def pushing(folder):
+    """Frequency at each rail of the stepped run, measured in the window that ends each step."""
     meta = read_meta(folder)
+    time, vout, vsup = measure.load_wrdata(folder / "pushing.txt", count=2)
+    window = meta["window_s"]
+    ends = {float(name.split("_", 1)[1]): value for name, value in meta.items() if name.startswith("end_")}
+    if len(ends) != 4:
+        raise measure.WaveformError(f"expected 4 rail points, found {len(ends)}")
     rails, freqs = [], []
-    for path in sorted(folder.glob("pushing_*")):
-        rail = float(path.name.split("_", 1)[1])
-        time, vout = measure.load_wrdata(path, count=1)
-        freq = measure.frequency(time, vout, time[-1] - 2 * SETTLED_WINDOW, time[-1])
+    for rail, stop in sorted(ends.items()):
+        start = stop - window
+        _, held = measure.window(time, vsup, start, stop)
+        if np.max(np.abs(held - rail)) > 1e-3:
+            raise measure.WaveformError(f"the rail is not at {rail} V in its window")
+        freq = measure.frequency(time, vout, start, stop)
         print(f"note: {rail:.2f} V: {freq / 1e6:.4f} MHz")
         rails.append(rail)
         freqs.append(freq / 1e6)
-    if len(rails) != 4:
-        raise measure.WaveformError(f"expected 4 rail points, found {len(rails)}")
     return {"pushing_mhz_per_v": measure.pushing_slope(rails, freqs),
             "freq_error_ppm_worst": measure.worst([abs(f * 1e6 - meta["fres_hz"]) / meta["fres_hz"] * 1e6
                                                    for f in freqs], "max")}

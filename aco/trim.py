@@ -63,7 +63,7 @@ def search(base):
         figures[code] = post.core_port(folder)
         gains[code] = figures[code]["g_start"]
         print(f"note: trim code {code}: g_start {gains[code]:.3f}, "
-              f"Z_dev {figures[code]['r_dev_ohm']:.1f}{figures[code]['x_dev_ohm']:+.1f}j ohm")
+              f"loop phase {figures[code]['loop_phase_deg']:+.1f} deg, Z_dev {figures[code]['r_dev_ohm']:.1f}{figures[code]['x_dev_ohm']:+.1f}j ohm")
     return pick(gains), figures
 
 

@@ -3,12 +3,14 @@ AreaCoreOscillator beta-helper loop gain, broken between VB and the mirror's bas
 
 * The loop is measured in the time domain: the operating point of the whole chain does not
 * converge reliably (HBT self-heating drives the Newton iterations to NaN), while a transient
-* from a ramped supply always does. Ten tones are injected at once into a settled circuit and
-* read by a Hann-windowed DFT over a whole number of periods of each tone. Four copies of the
+* from a ramped supply always does. Eleven tones, 2 to 244 MHz, are injected at once into a settled
+* circuit and read by a Hann-windowed DFT over 1 us, a whole number of periods of each tone and at
+* least two 1 MHz bins apart, so that no tone leaks into another (at slow_hot the loop gain was 0.65
+* at 4 MHz, the lowest tone of a 0.5 us window, and no crossing was found). Four copies of the
 * chain share one run: voltage and current injection, each at 0.5 pF and 2 pF on the IREF pin.
 .param av=2m ai=0.5u t0=450n
 .csparam ai={ai}
-.func tones(t) {(t>t0)*(sin(2*pi*4e6*t)+sin(2*pi*10e6*t)+sin(2*pi*16e6*t)+sin(2*pi*24e6*t)+sin(2*pi*34e6*t)+sin(2*pi*50e6*t)+sin(2*pi*74e6*t)+sin(2*pi*110e6*t)+sin(2*pi*164e6*t)+sin(2*pi*244e6*t))}
+.func tones(t) {(t>t0)*(sin(2*pi*2e6*t)+sin(2*pi*4e6*t)+sin(2*pi*10e6*t)+sin(2*pi*16e6*t)+sin(2*pi*24e6*t)+sin(2*pi*34e6*t)+sin(2*pi*50e6*t)+sin(2*pi*74e6*t)+sin(2*pi*110e6*t)+sin(2*pi*164e6*t)+sin(2*pi*244e6*t))}
 
 * CHAIN AS IN ACO_TOP, WITH THE BOARD'S SUPPLY AND REFERENCE
 * The base sees its wire, the DC block and 50 ohm: at these frequencies the line is short.
@@ -56,11 +58,11 @@ xi2 vbi2 vbsi2 chain cpin=2p kv=0 ki=1
 
 .control
 set num_threads=1
-compose fr values 4e6 10e6 16e6 24e6 34e6 50e6 74e6 110e6 164e6 244e6
+compose fr values 2e6 4e6 10e6 16e6 24e6 34e6 50e6 74e6 110e6 164e6 244e6
 let nf = length(fr)
-tran 0.2n 1.1u 0.6u
+tran 0.2n 1.6u 0.6u
 linearize v(vbv05) v(vbsv05) v(vbv2) v(vbsv2) i(v.xi05.vmeas) i(v.xi2.vmeas)
-let hw = 1 - cos(2*pi*(time - 0.6u)/0.5u)
+let hw = 1 - cos(2*pi*(time - 0.6u)/1u)
 
 * DFT of each tone: Tv = -V(vb)/V(vbs), Ti = Iy/Ix with Ix = Iinj - Iy
 let tv05 = vector(nf) + j(vector(nf))

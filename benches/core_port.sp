@@ -14,9 +14,10 @@ iacr 0 rline dc 0 ac 1
 
 .control
 set num_threads=1
-* operating point as in osc.sp: Newton, then a pseudo-transient; gmin 1 nS
+* operating point: Newton, with gmin 1 nS across each junction (default 1 pS). No pseudo-transient
+* (optran) before an AC analysis: at tt, code 0, the same operating point (VCC and core current within
+* 0.2%) gave Z_dev +16.5-18.5j ohm after optran and -51.1-36.9j ohm after Newton alone.
 option gmin=1e-9
-optran 1 0 0 100p 300n 100n
 op
 ac lin 1901 1g 20g
 wrdata port.txt real(v(line)) imag(v(line)) real(v(rline)) imag(v(rline))

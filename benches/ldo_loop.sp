@@ -35,12 +35,11 @@ rterm term 0 50
 
 .control
 set num_threads=1
-* operating point: Newton, then a 300 ns pseudo-transient with the sources ramped over 100 ns
-* (optran), with gmin 1 nS across each junction (default 1 pS). At the default gmin, or with the
-* pseudo-transient alone, the fast crossings stopped with NaN in every node voltage; gmin and source
-* stepping ran past the time limit at fast_cold. 1 nA per volt against microamperes.
+* operating point: Newton, with gmin 1 nS across each junction (default 1 pS; 1 nA per volt against
+* microamperes), from the nodesets that aco/settle.py writes from a pseudo-transient pass (run as
+* python3 -m aco.settle ldo_loop). No analysis runs on the pseudo-transient's own operating point:
+* core_port's AC answer at tt differed there from Newton's by 68 ohm.
 option gmin=1e-9
-optran 1 0 0 100p 300n 100n
 op
 let vccv = v(vcc)
 let gatev = v(xldo.g)

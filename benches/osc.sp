@@ -5,11 +5,11 @@ AreaCoreOscillator settled oscillation: resonator started near final amplitude
 .include $ROOT/benches/burst.inc
 xres line resonator
 .csparam vddcs={vdd}
-* the default solver: with KLU the operating point of the enabled macro does not converge
-.options method=trap
+* KLU: about 1.5 times faster; the run starts from the unpowered macro
+.options method=trap klu
 
-vsup vsup 0 dc {vdd}
-ven ven 0 dc {vdd}
+vsup vsup 0 pwl(0 0 10n {vdd})
+ven ven 0 pwl(0 0 30n 0 30.1n {vdd})
 
 .control
 set num_threads=1
@@ -19,13 +19,8 @@ save v(load) v(loadn) v(vsup1) v(vsup) v(irefp) v(vsscp) v(vssp)
 + v(xdut.xbias.cr) v(xdut.xbias.er) v(xdut.xbias.cc) v(xdut.xbias.ec) v(xdut.xbias.cr2) v(xdut.xbias.er2)
 * the core's emitter current returns through its own ground wires; the trim straps' divider currents are taken off
 save i(lvssc) v(t0p) v(t1p) v(vsup1) v(xdut.vb) v(resp)
-* operating point: Newton, then a 300 ns pseudo-transient with the sources ramped over 100 ns
-* (optran), with gmin 1 nS across each junction (default 1 pS). At the default gmin, or with the
-* pseudo-transient alone, the fast crossings stopped with NaN in every node voltage; gmin and source
-* stepping ran past the time limit at fast_cold. 1 nA per volt against microamperes.
-option gmin=1e-9
-optran 1 0 0 100p 300n 100n
-tran 1p 140n 90n 1p
+* settled 90 ns after the burst, as before: window 155 to 195 ns
+tran 1p 195n 150n 1p
 let vout = v(load) - v(loadn)
 let isup = (v(vsup) - v(vsup1))/0.1
 let vce_core = v(xdut.c) - v(xdut.xcore.e)

@@ -1,32 +1,37 @@
-AreaCoreOscillator supply pushing: the 3.3 V rail at 2.7, 3.0, 3.3 and 3.6 V in one run
+AreaCoreOscillator supply pushing: the 3.3 V rail stepped through 2.7, 3.0, 3.3 and 3.6 V in one run
 .param detune=1 with_dr=1 noise=0
 .include $ROOT/spice/aco_top.spice
 .include $ROOT/benches/board.inc
 .include $ROOT/benches/burst.inc
 xres line resonator
-* the default solver: with KLU the operating point of the enabled macro does not converge
-.options method=trap
+* KLU: about 1.5 times faster; the run starts from the unpowered macro
+.options method=trap klu
 
-vsup vsup 0 dc {vdd}
-ven ven 0 dc {vdd}
+* One transient from power-up: the rail ramps to 2.7 V over 10 ns, EN follows at 30 ns and the burst
+* (benches/burst.inc) starts the resonator at 60 ns; the 2.7 V point is measured 90 ns after the burst,
+* as in the osc bench. Each later rail is reached by a 2 ns ramp and held 80 ns, of which the first
+* 40 ns let the amplitude settle (envelope time constant of the loaded resonator about 15 ns) and the
+* last 40 ns are measured. Four separate runs, each with its own operating point and burst, took 44
+* minutes.
+.param t27=195n tstep=80n
+vsup vsup 0 pwl(0 0 10n 2.7 {t27} 2.7 {t27+2n} 3.0 {t27+tstep} 3.0 {t27+tstep+2n} 3.3
++ {t27+2*tstep} 3.3 {t27+2*tstep+2n} 3.6)
+* EN: 20 ns after the rail, then on the rail
+ven ven 0 pwl(0 0 30n 0 30.1n 2.7 {t27} 2.7 {t27+2n} 3.0 {t27+tstep} 3.0 {t27+tstep+2n} 3.3
++ {t27+2*tstep} 3.3 {t27+2*tstep+2n} 3.6)
 
 .control
 set num_threads=1
-save v(load) v(loadn)
-* operating point: Newton, then a 300 ns pseudo-transient with the sources ramped over 100 ns
-* (optran), with gmin 1 nS across each junction (default 1 pS). At the default gmin, or with the
-* pseudo-transient alone, the fast crossings stopped with NaN in every node voltage; gmin and source
-* stepping ran past the time limit at fast_cold. 1 nA per volt against microamperes.
-option gmin=1e-9
-optran 1 0 0 100p 300n 100n
-foreach rail 2.7 3.0 3.3 3.6
-  alter vsup dc = $rail
-  alter ven dc = $rail
-  tran 1p 140n 90n 1p
-  let vout = v(load) - v(loadn)
-  wrdata pushing_$rail vout
-  destroy all
-end
+save v(load) v(loadn) v(vsup)
+tran 1p 435n 150n 1p
+let vout = v(load) - v(loadn)
+wrdata pushing.txt vout v(vsup)
 echo "fres_hz = $&fres" > meta.txt
+* each rail's measured window ends where the next ramp starts
+echo "window_s = 40e-9" >> meta.txt
+echo "end_2.7 = 195e-9" >> meta.txt
+echo "end_3.0 = 275e-9" >> meta.txt
+echo "end_3.3 = 355e-9" >> meta.txt
+echo "end_3.6 = 435e-9" >> meta.txt
 .endc
 .end

@@ -19,9 +19,9 @@ cnr3 nr3 0 {tns/1k}
 bnterm termn 0 v = noise*v(nr1)*sqrt(2*kb*(temper+273.15)*50/tsn)
 bndr dr1 dr2 i = noise*v(nr3)*sqrt(2*kb*(temper+273.15)/(100*tsn))
 * start burst across the DR (benches/burst.inc sets it)
-bburst dr2 dr1 i = (time < tburst) ? iburst*sin(2*3.141592653589793*fres*detune*time) : 0
+bburst dr2 dr1 i = (time >= tb0 && time < tb0 + tburst) ? iburst*sin(2*3.141592653589793*fres*detune*(time - tb0)) : 0
 .ends resonator
-.param iburst=0 tburst=0
+.param iburst=0 tburst=0 tb0=0
 
 * 50 ohm line as ten LC sections (cut-off near 76 GHz for a quarter wave at 6 GHz)
 .subckt tline50 a b td=41.7p

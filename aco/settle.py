@@ -1,0 +1,101 @@
+"""A small-signal bench whose operating point Newton cannot find from zero: python3 -m aco.settle BENCH.
+
+Pass 1 solves the operating point by a pseudo-transient (optran) and writes every node voltage. Pass 2 runs
+the bench's own deck with those voltages as nodesets, so that each of its analyses starts Newton next to
+the solution. An AC analysis is never run on the pseudo-transient's own operating point: at tt, core_port
+read Z_dev +16.5-18.5j ohm there against -51.1-36.9j ohm after Newton (doc/failures.md, Benches).
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from aco import trim
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+IC_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
+
+PASS1_CONTROL = """.control
+set num_threads=1
+option gmin=1e-9
+* straight to the pseudo-transient: 300 ns, the sources ramped over the first 100 ns
+optran 1 0 0 100p 300n 100n
+op
+wrnodev settle.ic
+.endc
+.end"""
+
+
+def pass1_deck(deck):
+    """The bench's circuit with a control section that only settles it and writes its node voltages."""
+    lines = Path(deck).read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(starts) != 1:
+        raise trim.SimulationError(f"{deck}: expected one .control section")
+    return "\n".join(lines[:starts[0]] + [PASS1_CONTROL]) + "\n"
+
+
+def nodesets(path):
+    """.ic lines of wrnodev as .nodeset lines; device-internal nodes (with '#') are left out."""
+    if not path.exists():
+        raise trim.SimulationError(f"{path}: the settling pass wrote no node voltages")
+    out = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = IC_LINE.match(line)
+        if not match:
+            raise trim.SimulationError(f"{path}: unparsed line {line!r}")
+        node, value = match.groups()
+        if "#" not in node:
+            out.append(f".nodeset v({node})={value}")
+    if not out:
+        raise trim.SimulationError(f"{path}: no node voltages")
+    return out
+
+
+def pass2_deck(deck, nodeset_file):
+    """The bench's deck with the nodesets included before its control section."""
+    lines = Path(deck).read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
+    return "\n".join(lines[:starts[0]] + [f".include {nodeset_file}"] + lines[starts[0]:]) + "\n"
+
+
+def figures(log):
+    """The 'name = number' lines that the deck printed, in order, the last of a name kept."""
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench")
+    args = parser.parse_args(argv)
+    base = Path(os.environ["SIGNOFF_DIR"])
+    deck = trim.ROOT / "benches" / f"{args.bench}.sp"
+    first = base / "settle"
+    first.mkdir(parents=True, exist_ok=True)
+    (first / "settle.sp").write_text(pass1_deck(deck))
+    trim.simulate("settle", first, 0, decks=first)
+    ns = base / "nodesets.inc"
+    ns.write_text("* node voltages of the settling pass (aco/settle.py)\n" + "\n".join(nodesets(first / "settle.ic")) + "\n")
+    second = base / args.bench
+    second.mkdir(parents=True, exist_ok=True)
+    (second / f"{args.bench}.sp").write_text(pass2_deck(deck, ns))
+    trim.simulate(args.bench, second, 0, decks=second)
+    found = figures(second / "run.log")
+    if not found:
+        raise trim.SimulationError(f"{second / 'run.log'}: no figures printed")
+    for name, value in found.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -37,8 +37,8 @@ VB sources, that was not kept in the project; every other figure comes from a be
   at tt), and damps a Q of 1000 noticeably. Fix: trapezoidal integration in every RF bench.
 
 - **KLU lost the operating point of the enabled macro** (osc at tt after the core's capacitors changed). Fix: the
-  default solver in the osc and pushing decks, which start from an operating point; KLU stays in the decks
-  that start from a ramped supply.
+  default solver in the osc and pushing decks while they started from an operating point; since they start
+  from a ramped supply, they use KLU like the other transient decks.
 - **A 60 mA start burst overdrove the buffer** and ngspice stopped with "timestep too small" (osc at tt). Fix:
   30 mA, which starts the resonator just below its final amplitude.
 - **Runs stopped at the noise sources' sample times.** With the bias and LDO of the first cuts in place,
@@ -51,11 +51,21 @@ VB sources, that was not kept in the project; every other figure comes from a be
 - **The enabled macro's operating point fell into the bias block's zero-current state** (osc and pushing at
   tt: gmin and source stepping and the default pseudo-transient all failed; VBUF 0.05 V, VREF 0.12 V). The
   ldo_loop deck had used nodesets taken from an op of an earlier netlist, which no longer matched the blocks.
-  Fix: a 300 ns pseudo-transient with the sources ramped over 100 ns (optran) in osc, pushing and ldo_loop,
-  and gmin 1 nS, without which the pseudo-transient stopped at fast_cold in the bias's 20 uA VBE replica QG.
-  ldo_loop at tt: phase margin 89.02 degrees before the gmin change and 88.88 after.
+  First fix: a 300 ns pseudo-transient with the sources ramped over 100 ns (optran) before every analysis,
+  with gmin 1 nS.
+- **An AC analysis after the pseudo-transient operating point was wrong.** core_port at tt, code 0, gave
+  Z_dev +16.5-18.5j ohm after optran and -51.1-36.9j ohm after Newton alone (gmin 1 nS in both), at the
+  same operating point (VCC 1.792 and 1.793 V, core current 7.75 and 7.76 mA); with optran and gmin 1 nS it
+  gave -37.0-39.6j. The sign-off run before this change judged core_start_gain on those figures. Fix:
+  core_port and ldo_loop solve their operating point by Newton with gmin 1 nS and no optran; osc and
+  pushing start from the unpowered macro (supply ramp, EN, then the start burst at 60 ns), as startup does,
+  so that no operating point of the enabled macro is solved. osc at tt gives the same figures both ways
+  (offset -2123 ppm from power-up, -2120 ppm after optran), so the transient itself was sound.
 - **The pushing deck wrote one file for four rails:** ngspice read `$rail.txt` as a variable named `rail.txt`.
   Fix: file names without a suffix.
+- **Four pushing runs overran the bench's time limit.** One operating point and one 140 ns transient for
+  each of the four rails took about 44 minutes at tt against the 40 allowed. Fix: one transient from
+  power-up with the rail stepped through the four values, 80 ns a step, the last 40 ns of each measured.
 - **The detuned run was too short to judge.** At 300 ns the tt output was -44 dBm and passed the -40 dBm row,
   but it was growing 9 dB per 100 ns. Fix: 500 ns and a printed growth rate; the oscillator follows the 5%
   detuned resonator at tt (listed in signoff/pending).
@@ -134,6 +144,9 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
   ramp the buffer's collector node stood 0.11 V above its emitter, with VCAS at 1.27 V of its 2.0 V
   (no_resonator at tt, buffer nodes saved), and ngspice stopped there. Fix: a 150 uA feed (15 PMOS fingers),
   RV 7.3 kohm and the replica NMOS at three fingers, so that VCAS keeps its 2.0 V and comes up in about 20 ns.
+- **The buffer's HBTs saturated at every 6 GHz peak.** With VCAS at 2.0 V the input HBT's VCE swung from
+  0.20 to 1.09 V (osc at tt), and startup at tt stopped in the buffer's HBT. Fix: RV 10 kohm, so that
+  VCAS is 2.4 V and the HBTs sit at VCE 1.0 V; the swing is then 0.38 to 1.32 V at fast_cold (osc).
 - **aco_bias soft start too slow.** VREF is half of VCAS, and the buffer's 3.75 pF VCAS decoupling charged
   through 5 kohm, so VCC reached 1.8 V some 110 ns after EN. The decoupling was cut to 1.5 pF.
 - **aco_ldo:** a lightly damped inner Miller loop (1 um stage-1 devices) was fixed with 0.5 um devices and a
