@@ -20,8 +20,9 @@ IC_LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
 PASS1_CONTROL = """.control
 set num_threads=1
 option gmin=1e-9
-* straight to the pseudo-transient: 300 ns, the sources ramped over the first 100 ns
-optran 1 0 0 100p 300n 100n
+* straight to the pseudo-transient: 500 ns in steps of at most 50 ps, the sources ramped over the
+* first 200 ns (300 ns, 100 ps and 100 ns stopped with timestep too small at ff, 3.6 V, wcs passives)
+optran 1 0 0 50p 500n 200n
 op
 wrnodev settle.ic
 .endc

@@ -94,8 +94,9 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
    * - S5
      - A small capacitor from EN cannot put 10 mV on a 265 pF resonator
      - major
-     - the kick is judged at slow_hot by the e-folds it saves, and removed where it saves fewer than two (V3)
-     - startup at slow_hot with and without the kick (doc/failures.md)
+     - the kick is judged at slow_hot by the e-folds it saves, and removed where it saves fewer than two (V3):
+       restored in a copy it saved 36 ns (234 against 270 ns), 1.7 e-folds, and is out of the design
+     - startup at slow_hot with and without the kick (doc/failures.md, Core)
    * - S6
      - The beta-helper loop has no stability bench
      - major
@@ -105,8 +106,10 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
      - X_dev moves from -38 to +29 ohm over the corners, four times what the resonator absorbs
      - blocking
      - two parallel base wires and a printed series line, eight emitters with C_BE sized for the most -R,
-       th1 set from the corners, two-bit emitter trim
-     - core_port, startup, osc at every corner
+       th1 set from the corners, two-bit emitter trim. Start gain is met at every corner; the settled
+       frequency is not (1100 to 2600 ppm low): at full amplitude the loop phase lags the small-signal
+       phase, and the bank's span is short of the corners' reactance spread (doc/failures.md)
+     - core_port, startup, osc at every corner; frequency and function in signoff/pending
    * - V2
      - The LDO drops out at 2.7 V: the pass gate's diode caps VSG
      - blocking
@@ -115,12 +118,15 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
    * - V3
      - Start-up spent waiting for the rail and growing from the thermal floor
      - major
-     - soft start of 20 to 30 ns; start gain raised; kick kept only if it saves two e-folds at slow_hot
-     - startup at every corner
+     - soft start of 20 to 30 ns; start gain raised; the kick removed, as it saves fewer than two e-folds
+       at slow_hot
+     - startup at every corner; startup at slow_hot with and without the kick (README, doc/failures.md)
    * - V4
      - The fast corner gives no figures
      - major
-     - the stalling device found and mended, gear with reltol 1e-4 where it helps
+     - the stalls were at the noise sources' sample times (5 ps RC on each sample) and in the buffer's
+       saturating HBTs (VCAS 2.4 V); osc and pushing start from power-up; ldo_loop's Newton starts from a
+       settled pass's nodesets; no tolerance loosened
      - every bench at fast_cold
    * - V5
      - The detuned row asserted the wrong behaviour: the oscillator follows its resonator

@@ -1,4 +1,4 @@
-"""Plot the output envelope and the core rail of startup runs: doc/startup_tt.png.
+"""Plot the output envelope and the core rail of startup runs: doc/startup_tt.png (matplotlib).
 
 Usage: python3 doc/plot_startup.py RUN_DIR[=LABEL] ... (each RUN_DIR holds a startup.txt)
 """

@@ -2,79 +2,94 @@
 
 AreaCoreOscillator is a 6 GHz resonator-stabilised reference oscillator macro on IHP SG13G2, for the
 local-oscillator path of a C-band transceiver. It is a series-feedback bipolar dielectric-resonator
-oscillator: sixteen npn13G2 emitters with a cap_cmim from base to emitter and another from emitter to the
-core's own ground present a negative resistance at the base, and an off-chip resonator (unloaded Q 1000,
+oscillator: eight npn13G2 emitters with a cap_cmim from base to emitter and another, with a two-bit switched
+bank, from emitter to the core's own ground present a negative resistance at the base, and an off-chip resonator (unloaded Q 1000,
 loaded Q near 500) on a quarter-wave 50 ohm line fixes the frequency. A beta-helper mirror biases the core
 and the buffer from a 100 uA reference current, a capacitor-less LDO makes the core's 2.0 V collector rail
 from the 3.3 V rail that the modem's logic shares, and a cascode buffer drives 50 ohm.
 
-This is the first whole circuit. Every block is on kit transistors and simulated as a schematic; nothing is
-drawn yet, and the Python model is not built (see signoff/pending).
+The core is drawn (layout/aco_core.py) and every whole-macro bench runs on its extracted netlist; the bias,
+LDO and buffer are simulated as schematics, and the Python model is not built yet (signoff/pending).
 
 ## Block diagram
 
 ```
- VDD 3.3 V (2.7..3.6 V)                                                      board (off chip)
-   |            |                       |                                 .....................................
-   |     +------+------+  VREF (soft    +-----------+  VCC 2.0 V          : 1.75 nH   50 ohm line            :
- IREF -->|  aco_bias   |  start), IBL   |  aco_ldo  |------+--VS          :   |    th1 = l/4   DR (Q0 1000)  :
- EN  --->| beta-helper |--------------->| EA + hv   |      |              RES --+--~~~~~~~~~===[RLC]===~~~50 :
-   |     | mirror      |                | PMOS pass |  30 pF decap        |  :.....................................
-   |     |             |---- VB ---+    +-----------+      |              |
-   |     +-------------+           |                 +-----+----+         |
-   |        | VBUF, VCAS           +---------------->| aco_core |---------+  kick at EN (delayed)
-   |        |                                        | Q1 CBE CE|
-   |        v                                        | RE RB RC |--- C (collector)
-   +----> aco_buf <----------------------------------+----+-----+
-          npn + hv cascode --> OUT -- 1 nH -- 50 ohm      |
-                                                        VSSC -- 0.1 nH (four wires) -- ground
+ VDD 3.3 V (2.7..3.6 V)                                               board (off chip)
+   |            |                       |                        ..........................................
+   |     +------+------+  VREF (soft    +-----------+  VCC       : 2 x 0.6 nH  1.45 nH   50 ohm line     :
+ IREF -->|  aco_bias   |  start), IBL   |  aco_ldo  |----+       :  wires     printed   th1 135 deg DR  :
+ EN  --->| PTAT mirror |--------------->| EA + hv   |    |    RES --+--^^^^----^^^^----~~~~~~~===[RLC]~50:
+   |     | beta helper |                | PMOS pass |  decap      :..........................................
+   |     |             |---- VB ---+    +-----------+    |          |
+   |     +-------------+           |            +------+-----+      |
+   |        | VBUF, VCAS           +----------->|  aco_core  |------+
+   |        |                                   | Q1 CBE CE  |
+   |        v                                   | RE RB RC   |--- C (collector)
+   +----> aco_buf <-----------------------------+ trim T0 T1 |
+          npn + hv cascode --> OUT -- 1 nH -- 50 ohm  +---+--+
+                                                    VSSC -- 0.1 nH (four wires) -- ground
 ```
 
 | block | ports | file |
 |---|---|---|
-| aco_top | VDD VSS VSSC EN IREF RES OUT | spice/aco_top.spice |
-| aco_core | B C VCC VB VSSC EN | xschem/aco_core.sch |
-| aco_bias | VDD VSS EN IREF VB VBUF VCAS VREF IBL | xschem/aco_bias.sch |
+| aco_top | VDD VSS VSSC EN IREF RES OUT T0 T1 | spice/aco_top.spice |
+| aco_core | B C VCC VB VSSC T0 T1 | xschem/aco_core.sch, layout/aco_core.py |
+| aco_bias | VDD VSS EN IREF VB VBUF VCAS VREF IBL VBS | xschem/aco_bias.sch |
 | aco_ldo | VDD VSS EN VREF IBL VCC VS | xschem/aco_ldo.sch |
 | aco_buf | VDD VSS IN VBUF VCAS OUT | xschem/aco_buf.sch |
 
-aco_ldo has a sense input VS beside the specification's ports: the divider reads the rail at the core, and
-the loop-gain bench breaks the loop between VCC and VS. aco_top ties VS to VCC.
+Beside the architecture's ports: T0 and T1 set the core's two-bit reactance trim (a production test step;
+each whole-macro bench searches the four codes at its corner and takes the largest start gain, aco/trim.py);
+aco_ldo's VS reads the rail at the core and lets ldo_loop break the loop (aco_top ties VS to VCC); aco_bias's
+VBS feeds the mirror's bases, which bias_loop breaks from VB (aco_top ties VBS to VB). The core has no start-up
+kick: restored in a copy, it saved 36 ns (1.7 e-folds) at slow_hot and raised the core's VCE peak to 1.70 V
+(doc/failures.md).
+
+The board values are application values in benches/wires.inc: two 0.6 nH base wires in parallel, a 1.45 nH
+printed series line and th1 of 135 degrees at 6 GHz, chosen for the largest worst-corner start gain.
 
 ## Results
 
-All figures are from the schematics (no layout yet), made by `signoff run signoff/aco.toml` unless a row says
-otherwise; "tt" is 3.3 V, 27 C. The other corners are listed in signoff/pending with their figures.
+Figures from `signoff run signoff/aco.toml` of 2026-12-23 (the whole macro with the extracted core), except
+the start-up rows, whose benches ran past that run's 25-minute limit and are from `signoff sim
+signoff/aco.toml startup --corner C` on the same netlists (60 minutes is the limit now). Corners: tt (3.3 V,
+27 C), slow_cold (ss, 2.7 V, -40 C), slow_hot (ss, 2.7 V, 85 C), fast_cold (ff, 3.6 V, -40 C). Unmet rows are
+in signoff/pending with their analysis.
 
-| figure | limit | value | run, corner |
-|---|---|---|---|
-| whole macro oscillates from power-up (function_tt) | 1 | 1 (met) | startup, tt |
-| start-up, within 1 dB of final from EN | 200 ns | 274 ns (unmet) | startup, tt |
-| start-up with the kick disabled (kick HBT base tied to VSSC) | | 277 ns | `signoff sim ... startup --corner tt` on a copy with the kick HBT's base on VSSC |
-| frequency error | 1000 ppm | 580 ppm (low) | osc, tt |
-| output power into 50 ohm | -8 dBm | -0.6 dBm | osc, tt |
-| supply pushing, worst neighbour slope over 2.7 to 3.6 V | 1 MHz/V | 0.014 MHz/V | pushing, tt |
-| supply power | 63 mW | 56.8 mW | osc, tt |
-| second harmonic (stretch) | -25 dBc | -14.4 dBc | osc, tt |
-| highest mean VCE of any npn13G2 | 1.6 V | 1.36 V (kick HBT, off) | osc, tt |
-| core VCE peak, settled | | 1.71 V | osc, tt |
-| core base current, settled | | 12.1 uA (forward) | osc, tt |
-| VCC peak from enable (vcc_peak_v) | | 2.16 V: 6 GHz ripple once oscillating; 2.016 V at enable, before the oscillation | startup, tt (the second figure read from the same run's waveform) |
-| core VCE peak from enable (vce_peak_v) | | 1.70 V | startup, tt |
-| LDO phase margin, loaded by the core | 45 deg | 91.5 deg at 44 MHz | ldo_loop, tt |
-| LDO rejection at 1 MHz | | -32.9 dB | ldo_loop, tt |
-| core current mismatch, sigma/mean | 0.02 | 0.0072 | bias_mm, tt, 30 samples |
-| device resistance at the line at 6 GHz | | -34.0 ohm, X -0.1 ohm | core_port, tt |
-| small-signal loop gain at resonance | 2 (own row) | 2.63 | core_port, tt |
-| output with the resonator 5% off (own row) | -40 dBm | -15.9 dBm: follows the resonator to 6.29 GHz (unmet) | detuned, tt |
+| figure (row) | limit | tt | slow_cold | slow_hot | fast_cold | bench |
+|---|---|---|---|---|---|---|
+| oscillates from power-up (function_tt, function) | 1 | 0: starts, 2018 ppm low (unmet) | 0: 2454 ppm low (unmet) | 0: 2526 ppm low (unmet) | 0: 1631 ppm low (unmet) | startup |
+| start-up, within 1 dB of final from EN (startup) | 200 ns | 268 (unmet) | 244 (unmet) | 270 (unmet) | 271 (unmet) | startup |
+| settled output in the start-up run | | -1.9 dBm | -4.8 dBm | -3.4 dBm | -2.6 dBm | startup |
+| VCC and core VCE peaks from EN | | 1.96, 1.45 V | 1.70, 1.39 V | 2.05, 1.50 V | 1.87, 1.38 V | startup |
+| frequency error (frequency) | 1000 ppm | 2023 (unmet) | 2483 (unmet) | 2574 (unmet) | 1636 (unmet) | osc |
+| signed offset | | -2023 ppm | -2483 ppm | -2574 ppm | -1636 ppm | osc |
+| output power (output_power) | -8 dBm | -1.9 | -4.7 | -4.0 | -2.6 | osc |
+| supply pushing (supply_pushing) | 1 MHz/V | 0.90 | 0.61 | 0.71 | 1.09 (unmet) | pushing |
+| supply power (supply_power) | 63 mW | 58.2 | | | | osc |
+| second harmonic (stretch) | -25 dBc | -13.1 | -16.8 | -19.7 | -9.5 | osc |
+| highest mean VCE (vce) | 1.6 V | 0.98 | 1.01 | 1.07 | 0.95 | osc |
+| core VCE peak / minimum | | 1.46 / 0.42 V | 1.35 / 0.61 V | 1.49 / 0.59 V | 1.25 / 0.37 V | osc |
+| core current, VCC | | 8.11 mA, 1.80 V | 5.60 mA, 1.63 V | 7.75 mA, 1.92 V | 7.62 mA, 1.59 V | osc |
+| IREF pin | | 1.04 V | 1.11 V | 1.10 V | 0.99 V | osc |
+| start gain G_eff (core_start_gain) | 2 | 2.64 | 2.47 | 2.15 | 2.09 | core_port |
+| trim code; Z_dev at 6 GHz | | 1; -46.0-17.7j | 0; -40.3-9.0j | 0; -39.4-7.8j | 3; -51.3-23.5j ohm | core_port |
+| R_dev where X_dev crosses zero (core_stability_bound) | -42 ohm | -39.3 | -37.2 | -36.8 | -41.0 | core_port |
+| output with no resonator (no_resonator_quiet) | -40 dBm | -50.0 | -54.3 | -53.7 | -48.7 | no_resonator |
+| core current there (no_resonator_core_on) | 4 mA | 7.75 | 5.45 | 7.94 | 6.83 | no_resonator |
+| LDO phase margin (ldo_phase_margin) | 45 deg | 82.8 | 84.8 | 82.5 | 80.1 | ldo_loop |
+| LDO rejection at 1 MHz | | -18.3 dB | -10.3 dB | -5.9 dB | -18.9 dB | ldo_loop |
+| bias loop phase margin (bias_phase_margin) | 45 deg | 116.4 | 126.9 | 103.2 | 120.3 | bias_loop |
+| core current mismatch, sigma/mean (bias_mismatch) | 0.02 | 0.0108 | | | | bias_mm, 30 samples |
 
-![start-up at tt](doc/startup_tt.png)
+The model rows (supply spur, phase noise, model agreement) have no bench yet. The crossings of the ranges
+(ff 85 C 2.7 V, ss with bcs passives, ff with wcs passives) are in doc/crossings.md.
 
-The plot is made by doc/plot_startup.py from the two start-up runs at tt named in the table (with the kick,
-and with it disabled); VCC is read against the board ground, so it carries the ground wires' 6 GHz bounce.
-The kick adds only 3 ns: its current pulse, some hundreds of ps wide, carries little charge at 6 GHz, so start-up grows from the
-thermal floor set by the seeded noise sources in both runs. The model rows (supply spur, phase noise, model
-agreement) have no bench yet.
+![start-up at tt and slow_hot](doc/startup_tt.png)
+
+doc/plot_startup.py draws the plot from the start-up runs of the table at tt and slow_hot, and from the
+slow_hot run with the kick restored in a copy (not in the design); VCC is read against the board ground, so
+it carries the ground wires' 6 GHz bounce. Growth leaves the noise floor only about 120 ns after EN.
 
 ## Commands
 
@@ -86,23 +101,28 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` runs pytest on the measurement code, builds the netlists from the schematics with xschem, and
-runs `signoff run signoff/aco.toml`. `signoff` is a tool this project needs and does not contain (it is
+`make check` runs pytest, builds the netlists from the schematics with xschem and the core's GDS with
+KLayout, and runs `signoff run` on signoff/aco_core.toml (the drawn core: DRC, LVS, extraction, its own row
+and the planted layout fault) and on signoff/aco.toml (the whole macro); CI (`.ci/run`) installs what these
+use and calls `make check`. `make crossings` runs each block's shortest bench at the three crossing corners,
+outside CI. `signoff` is a tool this project needs and does not contain (it is
 installed on the machine, `signoff help`); only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, with its reason.
 
-The project uses numpy, scipy and pytest from PyPI, and ngspice, xschem and the IHP SG13G2 kit under
-PDK_ROOT as installed on the machine.
+The project uses numpy, scipy and pytest from PyPI, and ngspice, xschem, KLayout and the IHP SG13G2 kit
+under PDK_ROOT as installed on the machine.
 
 ## Files
 
 | path | what |
 |---|---|
 | xschem/ | the four blocks, their symbols and the two MOS symbols that carry junction areas |
+| layout/aco_core.py | the core's layout (KLayout Python); `make gds` writes build/gds/aco_core.gds |
 | spice/aco_top.spice | the macro: blocks and pad loads |
-| benches/ | ngspice decks; board.inc is the board (supply, reference, EN driver, wires, resonator, load, noise) |
+| benches/ | ngspice decks; board.inc is the board (supply, reference, EN driver, trim straps, wires, resonator, load, noise), wires.inc the wires and application values; crossings.toml the crossing corners |
 | aco/measure.py, aco/post.py | frequency, harmonics, start-up, pushing and worst-case picks; each bench's figures |
-| tests/ | pytest on the measurements (known tones, both orders of worst picks, garbled waveforms) |
-| signoff/ | aco.toml, the locked limits copy and the pending list |
-| docs/ | design review table, design failures |
-| doc/design_review.rst | the review findings with severity, fix and coverage |
+| aco/trim.py | the trim search that each whole-macro bench runs, then its deck at the code picked |
+| aco/settle.py | ldo_loop's operating point: a pseudo-transient pass, then Newton from its node voltages |
+| tests/ | pytest on the measurements, the trim pick and the settling pass; tests/faults/ the planted layout fault |
+| signoff/ | aco.toml (whole macro), aco_core.toml (the drawn core), the locked limits copy and the pending list |
+| doc/ | design review table (design_review.rst), design failures, crossings, the layout and start-up plots with their generators |

@@ -19,8 +19,12 @@ VB sources, that was not kept in the project; every other figure comes from a be
   by the LDO's 30 pF to VSS. The sensitivity is noted for layout.
 - **Kick too weak.** A two-stage inverter into 0.1 pF gave a 600 ps edge and no base current. Four tapered
   stages give a 170 ps edge and a 36 mA pulse in the kick HBT, but the pulse is some 280 ps wide and its charge
-  at 6 GHz is small. The final core uses one emitter for the kick HBT (a lighter load on B); start-up at tt is
-  274 ns with the kick and 277 ns without it. Open: see signoff/pending.
+  at 6 GHz is small. On the final, drawn core at slow_hot (th1 135 degrees, code 0) the kick, restored as a
+  subcircuit on B, EN and VCC in a copy of the start-up deck, lifts the envelope by 21 dB when it fires
+  (about 150 ns) and gives startup_ns 234 against 270 without it: 36 ns, 1.7 e-folds of the 21.7 ns
+  e-folding time that both runs show after 200 ns. It also raises the core's VCE peak from 1.50 to 1.70 V
+  and VCC's from 2.05 to 2.20 V (startup at slow_hot, both runs). Fix: the kick stays out of aco_core,
+  as it saves fewer than two e-folds (design review V3).
 
 ## Benches
 
@@ -61,6 +65,16 @@ VB sources, that was not kept in the project; every other figure comes from a be
   pushing start from the unpowered macro (supply ramp, EN, then the start burst at 60 ns), as startup does,
   so that no operating point of the enabled macro is solved. osc at tt gives the same figures both ways
   (offset -2123 ppm from power-up, -2120 ppm after optran), so the transient itself was sound.
+- **The whole-macro benches ran past their time limits in a full run.** With every bench of the sign-off
+  sharing the machine, startup (500 ns, 1 ps maximum step, noise sources on) had not finished after 25
+  minutes at any corner (signoff run of the whole macro). Fix: time limits of 60 minutes for startup and
+  pushing, 30 for osc and 40 for no_resonator; the step and the tolerances stay.
+- **bias_loop found no crossing at slow_hot.** The loop gain was 0.65 at 4 MHz, the lowest tone of the
+  0.5 us window, so the bench printed no margin. A 1 MHz tone in a 1 us window sat one bin from the 2 MHz
+  tone and read |T| 1.0 at -180 degrees through leakage. Fix: tones from 2 MHz, each at least two 1 MHz bins
+  from the next, in a 1 us window: 103.2 degrees at 2.5 MHz at slow_hot (bias_loop).
+- **The settling pass of ldo_loop stopped at ff, 3.6 V, wcs passives** (crossing ff_wcs_cold) with timestep
+  too small, after 300 ns with 100 ps steps and a 100 ns ramp. Fix: 500 ns, 50 ps and a 200 ns ramp.
 - **The pushing deck wrote one file for four rails:** ngspice read `$rail.txt` as a variable named `rail.txt`.
   Fix: file names without a suffix.
 - **Four pushing runs overran the bench's time limit.** One operating point and one 140 ns transient for
@@ -100,13 +114,32 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
   values chosen on the schematic core (printed line 1.85 nH, th1 87.5 degrees) gave Z_dev -46.0-2.6j,
   -40.2+6.1j, -39.3+7.3j ohm and G_eff 7.65, 3.29, 2.82 at tt, slow_cold and slow_hot, and at fast_cold no
   trim code with a positive start gain (code 3: -51.3-8.4j ohm); R_dev at an X_dev crossing reached -47.9 ohm
-  there, past the stability bound (core_port of the sign-off run before this change). Fix (board values
-  only, not a fourth attempt on the core): a grid over the printed line and th1 on the drawn core's port
-  data gave 1.45 nH and 137.5 degrees. core_port on the extracted core then gives G_eff 2.62, 2.24, 1.92 and
-  2.14 at codes 1, 0, 0 and 3, with R_dev at any crossing no lower than -40.8 ohm; the loop phase is -8.7,
-  -48.1, -55.0 and +9.6 degrees. slow_hot stays below the row's 2 (signoff/pending): both slow corners sit
-  at code 0, the bottom of the bank, so the bank's range, not th1, is what is short.
+  there, past the stability bound (core_port, signoff sim on the extracted core). Fix (board values only,
+  not a fourth attempt on the core): a grid over the printed line and th1 on the drawn core's port data
+  gave 1.45 nH, and th1 135 degrees gives the largest worst-corner start gain: G_eff 2.64, 2.47, 2.15 and
+  2.09 at codes 1, 0, 0 and 3 (core_port on the extracted core, every code at every corner, th1 rotated
+  on the resonator's reflection); R_dev at any crossing is no lower than -41.0 ohm.
+- **The settled frequency is 1100 to 2600 ppm low, and th1 cannot centre it.** osc at th1 135 degrees, each
+  trim code forced, gave these signed offsets (ppm; "-" where the burst-started oscillation died):
 
+  | corner | code 0 | code 1 | code 2 | code 3 |
+  |---|---|---|---|---|
+  | tt | -1376 | -2023 | -2854 | -2818 (-32.5 dBm) |
+  | slow_cold | -2483 | - | - | - |
+  | slow_hot | -2574 | - | - | - |
+  | fast_cold | -698 | -1103 | -1400 | -1636 |
+
+  Against core_port's small-signal loop phase at the same code, the settled oscillation lags by about 90
+  degrees of loop phase, and th1 moves the offset by 34 to 39 ppm a degree (tt code 1 and fast_cold code 3
+  at 135 and 137.5 degrees). Centring the slow corners needs th1 near 90 degrees, where fast_cold has no
+  code with a positive start gain; centring tt at code 1 needs about 107 degrees, where its start gain is
+  1.65. With the core's reactance spread (68 ohm between slow_cold and fast_cold at one code) wider than
+  the bank's 41 ohm, no th1 and code choice meets both the frequency and the start gain at every corner.
+  A 0.15 V higher VREF (VCE 1.17 to 1.31 V, VCE minimum 0.44 to 0.90 V) moved the offsets by under 90 ppm
+  (osc at tt codes 0 and 1, slow_cold code 0, fast_cold code 3, with a source added in series with the
+  LDO's reference in a copy), so saturation is not the cause. Open (signoff/pending): the next step is
+  the core's large-signal reactance and a wider bank, not a board value. th1 stays at 135 degrees, where
+  every corner starts.
 ## Core trim bank
 
 - **The thick-oxide switch loses the bank's Q when off.** An sg13_hv_nmos of 520 um in series with a 0.47 pF
