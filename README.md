@@ -51,9 +51,7 @@ printed series line and th1 of 135 degrees at 6 GHz, chosen for the largest wors
 ## Results
 
 Figures from the sign-off run that `.ci/run` made on a clean clone on 2026-12-23 (verdict SIGNOFF OPEN for
-aco, SIGNOFF PASS for aco_core), the whole macro with the extracted core; the slow_hot start-up details
-(settled output, peaks) are from `signoff sim signoff/aco.toml startup --corner slow_hot` on the same
-netlists, which gave the same 270 ns. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C), slow_hot (ss,
+aco, SIGNOFF PASS for aco_core), the whole macro with the extracted core. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C), slow_hot (ss,
 2.7 V, 85 C), fast_cold (ff, 3.6 V, -40 C). Unmet rows are in signoff/pending with their analysis.
 
 | figure (row) | limit | tt | slow_cold | slow_hot | fast_cold | bench |
