@@ -29,13 +29,19 @@ wrnodev settle.ic
 .end"""
 
 
-def pass1_deck(deck):
-    """The bench's circuit with a control section that only settles it and writes its node voltages."""
+def split_at_control(deck):
+    """The deck's lines before its one .control section, and the lines from it on."""
     lines = Path(deck).read_text().splitlines()
     starts = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
     if len(starts) != 1:
         raise trim.SimulationError(f"{deck}: expected one .control section")
-    return "\n".join(lines[:starts[0]] + [PASS1_CONTROL]) + "\n"
+    return lines[:starts[0]], lines[starts[0]:]
+
+
+def pass1_deck(deck):
+    """The bench's circuit with a control section that only settles it and writes its node voltages."""
+    circuit, _ = split_at_control(deck)
+    return "\n".join(circuit + [PASS1_CONTROL]) + "\n"
 
 
 def nodesets(path):
@@ -59,9 +65,8 @@ def nodesets(path):
 
 def pass2_deck(deck, nodeset_file):
     """The bench's deck with the nodesets included before its control section."""
-    lines = Path(deck).read_text().splitlines()
-    starts = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
-    return "\n".join(lines[:starts[0]] + [f".include {nodeset_file}"] + lines[starts[0]:]) + "\n"
+    circuit, control = split_at_control(deck)
+    return "\n".join(circuit + [f".include {nodeset_file}"] + control) + "\n"
 
 
 def figures(log):

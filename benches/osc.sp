@@ -8,6 +8,9 @@ xres line resonator
 * KLU: about 1.5 times faster; the run starts from the unpowered macro
 .options method=trap klu
 
+* 3.3 V rail ramped over 10 ns, EN 20 ns later with a 100 ps edge, as in the start-up bench: no
+* operating point of the enabled macro is solved (Newton stalled at the fast corners, and an AC run
+* after a pseudo-transient operating point was wrong, doc/failures.md, Benches)
 vsup vsup 0 pwl(0 0 10n {vdd})
 ven ven 0 pwl(0 0 30n 0 30.1n {vdd})
 

@@ -315,7 +315,7 @@ N 1800 -30 1800 -50 {lab=VCAS}
 C {devices/lab_pin.sym} 1800 -50 3 0 {name=l_rv_p lab=VCAS}
 N 1800 30 1800 50 {lab=VN}
 C {devices/lab_pin.sym} 1800 50 1 0 {name=l_rv_m lab=VN}
-T {10 k x 150 uA = 1.5 V: the buffer HBTs at VCE 1.0 V;
+T {10 k x 150 uA = 1.5 V: VCAS 2.35 V at tt, 2.06 V at fast_cold 2.7 V;
 at 0.62 V they saturated on each 6 GHz peak} 1740 62 0 0 0.22 0.22 {}
 
 C {devices/nhv.sym} 2160 0 0 0 {name=MNV w=9u l=0.45u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u spiceprefix=X}

@@ -99,7 +99,7 @@ N 620 330 620 350 {lab=XC}
 C {devices/lab_pin.sym} 620 350 0 0 {name=l33 sig_type=std_logic lab=XC}
 N 620 300 640 300 {lab=VSS}
 C {devices/lab_pin.sym} 640 300 2 0 {name=l34 sig_type=std_logic lab=VSS}
-T {44 x 10u: VGS 1.07 V; VCAS 2.4 V holds the HBTs at VCE 1.0 V} 560 360 0 0 0.2 0.2 {}
+T {44 x 10u: VGS 1.07 V; VCAS 2.35 V at tt holds the HBTs at VCE 1.0 V} 560 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=CCAS model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
 N 800 270 800 250 {lab=VCAS}
 C {devices/lab_pin.sym} 800 250 0 0 {name=l35 sig_type=std_logic lab=VCAS}
