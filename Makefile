@@ -27,7 +27,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd output=$@ -r $<
 	@test -s $@ || { echo "no GDS from $<"; exit 1; }
