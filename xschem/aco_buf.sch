@@ -130,45 +130,3 @@ C {devices/lab_pin.sym} 1600 250 0 0 {name=l43 sig_type=std_logic lab=VDD}
 N 1600 330 1600 350 {lab=VSS}
 C {devices/lab_pin.sym} 1600 350 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {5 pF: rail decoupling} 1560 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
-N 0 570 0 550 {lab=IN}
-C {devices/lab_pin.sym} 0 550 0 0 {name=l45 sig_type=std_logic lab=IN}
-N 0 630 0 650 {lab=VSS}
-C {devices/lab_pin.sym} 0 650 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {input route} -40 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
-N 200 570 200 550 {lab=B}
-C {devices/lab_pin.sym} 200 550 0 0 {name=l47 sig_type=std_logic lab=B}
-N 200 630 200 650 {lab=VSS}
-C {devices/lab_pin.sym} 200 650 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {base bus} 160 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=CP3 model=cparasitic C=20f spiceprefix=X}
-N 400 570 400 550 {lab=E}
-C {devices/lab_pin.sym} 400 550 0 0 {name=l49 sig_type=std_logic lab=E}
-N 400 630 400 650 {lab=VSS}
-C {devices/lab_pin.sym} 400 650 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {emitter bus} 360 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CP4 model=cparasitic C=10f spiceprefix=X}
-N 600 570 600 550 {lab=E2}
-C {devices/lab_pin.sym} 600 550 0 0 {name=l51 sig_type=std_logic lab=E2}
-N 600 630 600 650 {lab=VSS}
-C {devices/lab_pin.sym} 600 650 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {bypass node} 560 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=CP5 model=cparasitic C=40f spiceprefix=X}
-N 800 570 800 550 {lab=XC}
-C {devices/lab_pin.sym} 800 550 0 0 {name=l53 sig_type=std_logic lab=XC}
-N 800 630 800 650 {lab=VSS}
-C {devices/lab_pin.sym} 800 650 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {collector bus to M1} 760 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=CP6 model=cparasitic C=40f spiceprefix=X}
-N 1000 570 1000 550 {lab=D}
-C {devices/lab_pin.sym} 1000 550 0 0 {name=l55 sig_type=std_logic lab=D}
-N 1000 630 1000 650 {lab=VSS}
-C {devices/lab_pin.sym} 1000 650 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {drain bus} 960 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CP7 model=cparasitic C=30f spiceprefix=X}
-N 1200 570 1200 550 {lab=OUT}
-C {devices/lab_pin.sym} 1200 550 0 0 {name=l57 sig_type=std_logic lab=OUT}
-N 1200 630 1200 650 {lab=VSS}
-C {devices/lab_pin.sym} 1200 650 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {route to pad} 1160 660 0 0 0.2 0.2 {}
