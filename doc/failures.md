@@ -187,3 +187,12 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
   second-stage input.
 - **Netlists lost their MOS.** With PDK=sky130A in the environment the kit's xschemrc stopped early and every
   project symbol came out missing. Fix: the Makefile sets PDK and refuses a netlist that names a missing symbol.
+
+## Drawn buffer
+
+- **Two decoupling capacitors failed TM1.b.** The cmim PCell insets its TopMetal1 by 0.44 um at 16 um but by
+  only 0.02 um at 58 um, so the two 58 um top plates, 1.2 um apart, stood 1.24 um apart on TopMetal1 against
+  the 1.64 um rule. A TopMetal1 strip that joined them over part of their height left two notches. Fix: the
+  script reads each cap's top plate from the PCell, and the strip spans the plates' whole height.
+- **The buffer bench stopped on an undefined parameter.** Its bias sources picked the bias block's values by
+  temperature in a .param, where ngspice does not know temper. Fix: behavioural sources, which do.
