@@ -618,73 +618,3 @@ N 1800 1230 1800 1250 {lab=VSS}
 C {devices/lab_pin.sym} 1800 1250 1 0 {name=l_cx2_1 lab=VSS}
 T {2 pF: buffer loop at 20 MHz. 0.5 pF stalled the
 solver in QRB at 85 C (loop near 80 MHz)} 1740 1262 0 0 0.22 0.22 {}
-
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=CPB model=cparasitic C=30f spiceprefix=X}
-N 0 1470 0 1450 {lab=VB}
-C {devices/lab_pin.sym} 0 1450 3 0 {name=l_cpb_0 lab=VB}
-N 0 1530 0 1550 {lab=VSS}
-C {devices/lab_pin.sym} 0 1550 1 0 {name=l_cpb_1 lab=VSS}
-T {VB wire estimate} -60 1562 0 0 0.22 0.22 {}
-
-C {sg13g2_pr/cap_cpara.sym} 360 1500 0 0 {name=CPS model=cparasitic C=40f spiceprefix=X}
-N 360 1470 360 1450 {lab=VBS}
-C {devices/lab_pin.sym} 360 1450 3 0 {name=l_cps_0 lab=VBS}
-N 360 1530 360 1550 {lab=VSS}
-C {devices/lab_pin.sym} 360 1550 1 0 {name=l_cps_1 lab=VSS}
-T {base line over 80 units} 300 1562 0 0 0.22 0.22 {}
-
-C {sg13g2_pr/cap_cpara.sym} 720 1500 0 0 {name=CPXB model=cparasitic C=10f spiceprefix=X}
-N 720 1470 720 1450 {lab=XB}
-C {devices/lab_pin.sym} 720 1450 3 0 {name=l_cpxb_0 lab=XB}
-N 720 1530 720 1550 {lab=VSS}
-C {devices/lab_pin.sym} 720 1550 1 0 {name=l_cpxb_1 lab=VSS}
-T {XB wire estimate} 660 1562 0 0 0.22 0.22 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1080 1500 0 0 {name=CPXA model=cparasitic C=30f spiceprefix=X}
-N 1080 1470 1080 1450 {lab=XA}
-C {devices/lab_pin.sym} 1080 1450 3 0 {name=l_cpxa_0 lab=XA}
-N 1080 1530 1080 1550 {lab=VSS}
-C {devices/lab_pin.sym} 1080 1550 1 0 {name=l_cpxa_1 lab=VSS}
-T {XA gate line estimate} 1020 1562 0 0 0.22 0.22 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1440 1500 0 0 {name=CPCR model=cparasitic C=30f spiceprefix=X}
-N 1440 1470 1440 1450 {lab=CR}
-C {devices/lab_pin.sym} 1440 1450 3 0 {name=l_cpcr_0 lab=CR}
-N 1440 1530 1440 1550 {lab=VSS}
-C {devices/lab_pin.sym} 1440 1550 1 0 {name=l_cpcr_1 lab=VSS}
-T {QA collectors} 1380 1562 0 0 0.22 0.22 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1800 1500 0 0 {name=CPCC model=cparasitic C=60f spiceprefix=X}
-N 1800 1470 1800 1450 {lab=CC}
-C {devices/lab_pin.sym} 1800 1450 3 0 {name=l_cpcc_0 lab=CC}
-N 1800 1530 1800 1550 {lab=VSS}
-C {devices/lab_pin.sym} 1800 1550 1 0 {name=l_cpcc_1 lab=VSS}
-T {QB collectors} 1740 1562 0 0 0.22 0.22 {}
-
-C {sg13g2_pr/cap_cpara.sym} 2160 1500 0 0 {name=CPER model=cparasitic C=20f spiceprefix=X}
-N 2160 1470 2160 1450 {lab=ER}
-C {devices/lab_pin.sym} 2160 1450 3 0 {name=l_cper_0 lab=ER}
-N 2160 1530 2160 1550 {lab=VSS}
-C {devices/lab_pin.sym} 2160 1550 1 0 {name=l_cper_1 lab=VSS}
-T {QA emitters} 2100 1562 0 0 0.22 0.22 {}
-
-C {sg13g2_pr/cap_cpara.sym} 2520 1500 0 0 {name=CPEC model=cparasitic C=40f spiceprefix=X}
-N 2520 1470 2520 1450 {lab=EC}
-C {devices/lab_pin.sym} 2520 1450 3 0 {name=l_cpec_0 lab=EC}
-N 2520 1530 2520 1550 {lab=VSS}
-C {devices/lab_pin.sym} 2520 1550 1 0 {name=l_cpec_1 lab=VSS}
-T {QB emitters} 2460 1562 0 0 0.22 0.22 {}
-
-C {sg13g2_pr/cap_cpara.sym} 2880 1500 0 0 {name=CPR model=cparasitic C=10f spiceprefix=X}
-N 2880 1470 2880 1450 {lab=VREF}
-C {devices/lab_pin.sym} 2880 1450 3 0 {name=l_cpr_0 lab=VREF}
-N 2880 1530 2880 1550 {lab=VSS}
-C {devices/lab_pin.sym} 2880 1550 1 0 {name=l_cpr_1 lab=VSS}
-T {VREF wire estimate} 2820 1562 0 0 0.22 0.22 {}
-
-C {sg13g2_pr/cap_cpara.sym} 3240 1500 0 0 {name=CPBF model=cparasitic C=20f spiceprefix=X}
-N 3240 1470 3240 1450 {lab=VBUF}
-C {devices/lab_pin.sym} 3240 1450 3 0 {name=l_cpbf_0 lab=VBUF}
-N 3240 1530 3240 1550 {lab=VSS}
-C {devices/lab_pin.sym} 3240 1550 1 0 {name=l_cpbf_1 lab=VSS}
-T {VBUF wire estimate} 3180 1562 0 0 0.22 0.22 {}
