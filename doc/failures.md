@@ -155,6 +155,25 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
   collector's RF current keeps returning through the LDO's decoupling to VSS, so VCC carries about 0.27 V of
   6 GHz ripple at tt (osc).
 
+## Drawn bias
+
+- **The long PMOS fingers lay too far from the well tie** (DRC LU.a, 20 um). The 20 um fingers of PA,
+  MPSU and MPR reached 21.6 um from the tie along the PMOS row's edge. Fix: an ntap strip beside every
+  device with fingers over 12 um. Drawn up to the row's tie, its buried layer left a 1.1 um notch against
+  the tie's (NBL.b, 1.5 um), so the strip ends 0.6 um short of the row's edge.
+- **Two stubs of one net put their vias 0.15 um apart** (DRC V2.a and V2.b): MCB's source and the first QB
+  collector column both land on CC within 0.4 um. Fix: a stub that lands beside another of its net shares
+  that one's via.
+- **The drawn wiring is heavier than the estimates in the schematic.** The extraction gives 239 fF on VBS
+  (estimate 40 fF), 218 on EC (40), 197 on CC (60), 134 on XA (30) and 75 on XB (10), 1617 fF in all:
+  VBS, EC and CC run the height of the 220-cell array in every column. With the drawn bias in the macro, bias_loop at tt gives
+  113.9 degrees at 66.9 MHz against 109.6 degrees at 100.7 MHz on the schematic, and 105.0 degrees at
+  slow_hot (bias_loop on a copy of the macro's configuration with the bias's layout key added).
+- **The extracted bias simulates three times slower.** bias_loop at tt took 9.8 minutes with the drawn bias
+  against 3.1 with the schematic, and 13.3 minutes at slow_hot, past the bench's 10-minute limit. The kit's
+  npn13G2 cell has one emitter, so QA and QB are 160 devices in the extraction instead of 80, and the ring
+  adds 60 dummies. Not fixed: the macro's configuration does not yet simulate the drawn bias.
+
 ## Corners (first whole run)
 
 - **Loop gain below 2 away from tt** (core_port at slow_cold, slow_hot and fast_cold: 1.10, 0.96, 1.37).
