@@ -21,7 +21,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/devices/*.sym
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
 
 # drawn blocks: one KLayout script each, GDS in build/gds
-LAYOUTS := aco_core
+LAYOUTS := aco_core aco_bias aco_buf
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
@@ -39,7 +39,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off: each configuration, every bench at every corner, then the pending list
-CONFIGS := aco_core aco
+CONFIGS := aco_core aco_bias aco_buf aco
 signoff: netlists gds
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml | tee build/signoff_$$config.log; \

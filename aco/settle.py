@@ -79,22 +79,27 @@ def figures(log):
     return found
 
 
+def run(deck, base, name, code=0):
+    """Both passes of a deck at a trim code; returns the folder of the second."""
+    first = base / "settle"
+    first.mkdir(parents=True, exist_ok=True)
+    (first / "settle.sp").write_text(pass1_deck(deck))
+    trim.simulate("settle", first, code, decks=first)
+    ns = base / "nodesets.inc"
+    ns.write_text("* node voltages of the settling pass (aco/settle.py)\n" + "\n".join(nodesets(first / "settle.ic")) + "\n")
+    second = base / name
+    second.mkdir(parents=True, exist_ok=True)
+    (second / f"{name}.sp").write_text(pass2_deck(deck, ns))
+    trim.simulate(name, second, code, decks=second)
+    return second
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench")
     args = parser.parse_args(argv)
     base = Path(os.environ["SIGNOFF_DIR"])
-    deck = trim.ROOT / "benches" / f"{args.bench}.sp"
-    first = base / "settle"
-    first.mkdir(parents=True, exist_ok=True)
-    (first / "settle.sp").write_text(pass1_deck(deck))
-    trim.simulate("settle", first, 0, decks=first)
-    ns = base / "nodesets.inc"
-    ns.write_text("* node voltages of the settling pass (aco/settle.py)\n" + "\n".join(nodesets(first / "settle.ic")) + "\n")
-    second = base / args.bench
-    second.mkdir(parents=True, exist_ok=True)
-    (second / f"{args.bench}.sp").write_text(pass2_deck(deck, ns))
-    trim.simulate(args.bench, second, 0, decks=second)
+    second = run(trim.ROOT / "benches" / f"{args.bench}.sp", base, args.bench)
     found = figures(second / "run.log")
     if not found:
         raise trim.SimulationError(f"{second / 'run.log'}: no figures printed")

@@ -11,12 +11,15 @@ ven ven 0 dc {vdd}
 iac 0 line dc 0 ac 1
 xres rline resonator
 iacr 0 rline dc 0 ac 1
+* The copy's line ends in a DC block and floats at DC, so Newton meets a singular matrix and ngspice
+* falls back to its own pseudo-transient operating point. A 1 Gohm DC path let Newton converge at tt
+* but gave NaN at fast_cold, where the fallback then stalled (doc/failures.md, Benches).
 
 .control
 set num_threads=1
-* operating point: Newton, with gmin 1 nS across each junction (default 1 pS). No pseudo-transient
-* (optran) before an AC analysis: at tt, code 0, the same operating point (VCC and core current within
-* 0.2%) gave Z_dev +16.5-18.5j ohm after optran and -51.1-36.9j ohm after Newton alone.
+* operating point with gmin 1 nS across each junction (default 1 pS), and no explicit optran command:
+* at tt, code 0, the same operating point (VCC and core current within 0.2%) gave Z_dev +16.5-18.5j ohm
+* after an explicit optran and -51.1-36.9j ohm without it.
 option gmin=1e-9
 op
 ac lin 1901 1g 20g

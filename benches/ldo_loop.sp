@@ -57,6 +57,7 @@ let ti = i(vinj)/(1 - i(vinj))
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+wrdata loopgain.txt tdb tph
 * a failed meas leaves these sentinels, which print as failures
 let ugf = -1
 let phu = 1e9

@@ -1,0 +1,347 @@
+"""Describing-function model of the oscillator, fed by block simulations of one corner: python3 -m aco.model."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+from scipy.interpolate import PchipInterpolator
+
+from aco import measure, settle, trim
+
+K_BOLTZMANN = 1.380649e-23
+RIPPLE_V = 10e-3                    # on the 3.3 V rail
+SPUR_OFFSET_HZ = 1e6
+NOISE_OFFSETS_HZ = {"pn_10k_dbc": 1e4, "pn_1m_dbc": 1e6}
+DRIVE_OHM = 100.0                   # model_drive's source resistance
+DRIVES_V = (0.05, 0.15, 0.3, 0.45, 0.6, 0.8, 1.1)
+DRIVE_WINDOW_S = 5e-9               # the last 5 ns of each drive run (saved from 6 ns)
+RAILS = ("vcc_v", "vb_v", "vbuf_v", "vcas_v", "vdd_v")
+STEPS_V = {"vcc_v": 0.05, "vb_v": 0.01, "vbuf_v": 0.02, "vcas_v": 0.05, "vdd_v": 0.1}
+PULL_LOADS_OHM = (25.0, 100.0)      # VSWR 2 at the output, both phases on the real axis
+PUSH_WINDOWS_S = ((110e-9, 140e-9), (200e-9, 230e-9), (290e-9, 320e-9))
+PUSH_STEPS_S = {"vcc_at": 140e-9, "vb_at": 230e-9}
+
+
+# BALANCE EQUATIONS (Kurokawa)
+
+@dataclass
+class Oscillator:
+    """Device describing function Z_dev(A) at f0, its small-signal slope in frequency, and the load Z_res(f)."""
+    amplitude_a: np.ndarray         # peak current at the line
+    z_dev: np.ndarray               # ohm, at each amplitude
+    f0_hz: float                    # frequency of the describing function
+    dz_dev_df: complex              # ohm/Hz, small signal
+    freq_hz: np.ndarray
+    z_res: np.ndarray               # the resonator at the line
+
+    def __post_init__(self):
+        order = np.argsort(self.amplitude_a)
+        self.amplitude_a = np.asarray(self.amplitude_a, dtype=float)[order]
+        self.z_dev = np.asarray(self.z_dev, dtype=complex)[order]
+        self._r_dev = PchipInterpolator(self.amplitude_a, self.z_dev.real)
+        self._x_dev = PchipInterpolator(self.amplitude_a, self.z_dev.imag)
+        self._r_res = PchipInterpolator(self.freq_hz, np.real(self.z_res))
+        self._x_res = PchipInterpolator(self.freq_hz, np.imag(self.z_res))
+
+    def device(self, amplitude, freq):
+        return (complex(self._r_dev(amplitude), self._x_dev(amplitude))
+                + self.dz_dev_df * (freq - self.f0_hz))
+
+    def resonator(self, freq):
+        return complex(self._r_res(freq), self._x_res(freq))
+
+    def dz_dev_da(self, amplitude):
+        return complex(self._r_dev.derivative()(amplitude), self._x_dev.derivative()(amplitude))
+
+    def dz_res_df(self, freq):
+        return complex(self._r_res.derivative()(freq), self._x_res.derivative()(freq))
+
+    def balance(self):
+        """Amplitude and frequency where Z_dev(A, f) + Z_res(f) = 0."""
+        def residual(point):
+            amplitude, offset = point
+            total = self.device(amplitude, self.f0_hz + offset) + self.resonator(self.f0_hz + offset)
+            return [total.real, total.imag]
+
+        low, high = self.amplitude_a[0], self.amplitude_a[-1]
+        best = None
+        for start in np.linspace(low, high, 7)[1:-1]:
+            for offset in np.linspace(-0.4, 0.4, 9) * (self.freq_hz[-1] - self.f0_hz):
+                point, info, found, _ = optimize.fsolve(residual, [start, offset], full_output=True)
+                if found != 1 or not low <= point[0] <= high:
+                    continue
+                if not self.freq_hz[0] <= self.f0_hz + point[1] <= self.freq_hz[-1]:
+                    continue
+                if self.stable(point[0], self.f0_hz + point[1]):
+                    best = point
+                    break
+            if best is not None:
+                break
+        if best is None:
+            raise measure.WaveformError("no stable balance of device and resonator inside the simulated amplitudes")
+        return float(best[0]), float(self.f0_hz + best[1])
+
+    def jacobian(self, amplitude, freq):
+        """d(R, X)/d(A, f) of device plus resonator at the balance."""
+        by_a = self.dz_dev_da(amplitude)
+        by_f = self.dz_dev_df + self.dz_res_df(freq)
+        return np.array([[by_a.real, by_f.real], [by_a.imag, by_f.imag]])
+
+    def stable(self, amplitude, freq):
+        """Kurokawa's condition: dR/dA dX/df - dX/dA dR/df > 0."""
+        return np.linalg.det(self.jacobian(amplitude, freq)) > 0
+
+    def sensitivity(self, amplitude, freq, dz_dev_dv):
+        """dA/dV (A/V) and df/dV (Hz/V) from both balance equations, for a complex dZ_dev/dV."""
+        change = np.linalg.solve(self.jacobian(amplitude, freq), [-dz_dev_dv.real, -dz_dev_dv.imag])
+        return float(change[0]), float(change[1])
+
+    def loaded_q(self, freq):
+        """Q of the resonator at the line: f/(2 R) dX/df."""
+        return freq / (2 * self.resonator(freq).real) * self.dz_res_df(freq).imag
+
+
+# NOISE, SPUR AND START-UP
+
+def converted_noise_dbc(pushing_hz_per_v, noise_v2_per_hz, offset_hz):
+    """Single-sideband phase noise of frequency modulation by voltage noise: L = sum K^2 S_V / (2 fm^2)."""
+    frequency_noise = sum(k ** 2 * s for k, s in zip(pushing_hz_per_v, noise_v2_per_hz))
+    return 10 * np.log10(frequency_noise / (2 * offset_hz ** 2))
+
+
+def leeson_dbc(noise_factor, temperature_k, power_w, f0_hz, loaded_q, offset_hz):
+    return 10 * np.log10(2 * noise_factor * K_BOLTZMANN * temperature_k / power_w
+                         * (1 + (f0_hz / (2 * loaded_q * offset_hz)) ** 2))
+
+
+def power_sum_db(*levels):
+    return 10 * np.log10(sum(10 ** (level / 10) for level in levels))
+
+
+def spur_dbc(deviation_hz, relative_am, offset_hz):
+    """Larger sideband of a tone modulated by one ripple: peak frequency deviation and relative AM as phasors."""
+    phase_index = deviation_hz / (1j * offset_hz)
+    sideband = max(abs(relative_am + 1j * phase_index), abs(relative_am - 1j * phase_index))
+    return 20 * np.log10(sideband / 2)
+
+
+def startup_ns(oscillator, temperature_k):
+    """Growth from the loop's thermal current (kT in the loop's inductance) to the balance.
+
+    Near the small-signal balance Z(s) = 0 gives the envelope's rate Re(-j Z / dZ/dw)."""
+    def small_signal(freq):
+        return oscillator.device(oscillator.amplitude_a[0], freq) + oscillator.resonator(freq)
+
+    band = oscillator.freq_hz
+    x = np.array([small_signal(f).imag for f in band])
+    crossing = np.nonzero(np.sign(x[:-1]) != np.sign(x[1:]))[0]
+    if crossing.size == 0:
+        return float("nan")
+    start = optimize.brentq(lambda f: small_signal(f).imag, band[crossing[0]], band[crossing[0] + 1])
+    slope = (oscillator.dz_dev_df + oscillator.dz_res_df(start)) / (2 * np.pi)      # ohm s/rad
+    rate = (-1j * small_signal(start) / slope).real
+    if rate <= 0:
+        return float("inf")
+    final, _ = oscillator.balance()
+    thermal = np.sqrt(2 * K_BOLTZMANN * temperature_k / (abs(slope.imag) / 2))
+    return float(np.log(final / thermal) / rate * 1e9)
+
+
+# SIMULATION OUTPUT
+
+def read_values(path):
+    """'name = number' lines of a file that a deck wrote."""
+    if not path.exists():
+        raise measure.WaveformError(f"{path}: missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = settle.FIGURE.match(line)
+        if not match:
+            raise measure.WaveformError(f"{path}: unparsed line {line!r}")
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def read_complex(path, count):
+    """An AC wrdata file of count complex vectors: frequency and one complex column each."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise measure.WaveformError(f"{path}: unreadable ({err})") from err
+    if data.shape[1] != 3 * count or data.shape[0] < 3:
+        raise measure.WaveformError(f"{path}: expected {count} complex vectors, got {data.shape[1]} columns")
+    freq = data[:, 0]
+    values = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+    measure.check(freq, *[v.real for v in values], *[v.imag for v in values])
+    return freq, values
+
+
+def read_spectrum(path):
+    """A noise spectrum (V/sqrt(Hz)) as frequency and V^2/Hz."""
+    freq, density = measure.load_wrdata(path, count=1)
+    if np.any(density < 0):
+        raise measure.WaveformError(f"{path}: negative noise density")
+    return freq, density ** 2
+
+
+def at(freq, values, target):
+    if not freq[0] <= target <= freq[-1]:
+        raise measure.WaveformError(f"{target:g} Hz lies outside {freq[0]:g}..{freq[-1]:g} Hz")
+    return np.interp(np.log(target), np.log(freq), values.real) + 1j * np.interp(np.log(target), np.log(freq), values.imag)
+
+
+def phasor(time, value, freq, start, stop):
+    """Complex amplitude of the fundamental over a whole number of periods (least squares)."""
+    t, v = measure.window(time, value, start, stop)
+    periods = int(np.floor((t[-1] - t[0]) * freq))
+    grid = t[0] + np.arange(64 * periods) / 64 / freq
+    samples = np.interp(grid, t, v)
+    phase = 2 * np.pi * freq * grid
+    fit, *_ = np.linalg.lstsq(np.column_stack([np.ones_like(grid), np.cos(phase), np.sin(phase)]), samples, rcond=None)
+    return complex(fit[1], -fit[2])
+
+
+def drive_point(folder, f0):
+    """Current amplitude at the line and the device impedance from one drive run."""
+    time, line, source, feed = measure.load_wrdata(folder / "drive.txt", count=3)
+    stop = time[-1]
+    v_line = phasor(time, line, f0, stop - DRIVE_WINDOW_S, stop)
+    current = (phasor(time, source, f0, stop - DRIVE_WINDOW_S, stop)
+               - phasor(time, feed, f0, stop - DRIVE_WINDOW_S, stop)) / DRIVE_OHM
+    if abs(current) == 0:
+        raise measure.WaveformError(f"{folder}: no drive current")
+    return abs(current), v_line / current
+
+
+# RUNS
+
+class Runner:
+    def __init__(self, base, code):
+        self.base, self.code = base, code
+
+    def run(self, bench, name, params):
+        folder = self.base / name
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = (trim.ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+        assignments = " ".join(f"{key}={value:.9g}" for key, value in params.items())
+        (folder / f"{bench}.sp").write_text("\n".join([lines[0], f".param {assignments}", *lines[1:]]) + "\n")
+        trim.simulate(bench, folder, self.code, decks=folder)
+        return folder
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    base = Path(os.environ["SIGNOFF_DIR"])
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    code, _ = trim.search(base)
+    runner = Runner(base, code)
+
+    # rails of the whole macro: operating point, transfer from the 3.3 V rail, noise
+    rails_dir = settle.run(trim.ROOT / "benches" / "model_rails.sp", base, "model_rails", code)
+    rails = read_values(rails_dir / "rails.txt")
+    ac_freq, transfer = read_complex(rails_dir / "rails_ac.txt", len(RAILS))
+    transfer = dict(zip(RAILS, transfer))
+    vcc_freq, vcc_noise = read_spectrum(rails_dir / "noise_vcc.txt")
+    vb_freq, vb_noise = read_spectrum(rails_dir / "noise_vb.txt")
+    point = {name: rails[name] for name in RAILS}
+    quiet = dict(point, vcc_step=0, vb_step=0, vcc_at=1, vb_at=1, drive_v=0, load_ohm=50)
+
+    # the core: small-signal one-ports and noise, then the describing function
+    core_dir = runner.run("model_core", "model_core", quiet)
+    freq, (z_small, z_res) = read_complex(core_dir / "port.txt", 2)
+    f0 = read_values(core_dir / "meta.txt")["fres_hz"]
+    slope = np.polyfit(freq - f0, z_small, 1)[0]
+    amplitudes, impedances = [], []
+    for k, drive in enumerate(DRIVES_V):
+        a, z = drive_point(runner.run("model_drive", f"model_drive_{k}", dict(quiet, drive_v=drive)), f0)
+        amplitudes.append(a)
+        impedances.append(z)
+    oscillator = Oscillator(np.array(amplitudes), np.array(impedances), f0, complex(slope), freq, z_res)
+    amplitude, fosc = oscillator.balance()
+    drive0 = float(np.interp(amplitude, oscillator.amplitude_a, np.array(DRIVES_V)[np.argsort(amplitudes)]))
+
+    # dZ_dev/dV of each rail at the balance amplitude, central differences
+    pushing, am = {}, {}
+    for name in RAILS:
+        sides = []
+        for sign, tag in ((1, "up"), (-1, "down")):
+            params = dict(quiet, drive_v=drive0)
+            params[name] += sign * STEPS_V[name]
+            a, z = drive_point(runner.run("model_drive", f"model_{name}_{tag}", params), f0)
+            sides.append(z + oscillator.dz_dev_da(amplitude) * (amplitude - a))
+        dz_dv = (sides[0] - sides[1]) / (2 * STEPS_V[name])
+        am[name], pushing[name] = oscillator.sensitivity(amplitude, fosc, dz_dv)
+
+    # load pulling through the buffer, small signal
+    pulls = []
+    for load in PULL_LOADS_OHM:
+        folder = runner.run("model_core", f"model_load_{load:.0f}", dict(quiet, load_ohm=load))
+        _, (z_load, _) = read_complex(folder / "port.txt", 2)
+        dz = complex(np.interp(f0, freq, z_load.real - z_small.real), np.interp(f0, freq, z_load.imag - z_small.imag))
+        pulls.append(oscillator.sensitivity(amplitude, fosc, dz)[1] / fosc * 1e6)
+
+    # transistors: the core on its resonator as VCC, then VB, step up
+    params = dict(quiet, vcc_step=STEPS_V["vcc_v"], vb_step=STEPS_V["vb_v"], **PUSH_STEPS_S)
+    folder = runner.run("model_push", "model_push", params)
+    time, vout = measure.load_wrdata(folder / "push.txt", count=1)
+    before, between, after = (measure.frequency(time, vout, *window) for window in PUSH_WINDOWS_S)
+    measured = {"vcc_v": (between - before) / (2 * STEPS_V["vcc_v"]),
+                "vb_v": (after - between) / (2 * STEPS_V["vb_v"])}
+
+    # spur and static pushing from the 3.3 V rail
+    deviation = sum(pushing[n] * at(ac_freq, transfer[n], SPUR_OFFSET_HZ) for n in RAILS) * RIPPLE_V
+    relative_am = sum(am[n] * at(ac_freq, transfer[n], SPUR_OFFSET_HZ) for n in RAILS) * RIPPLE_V / amplitude
+    static = sum(pushing[n] * at(ac_freq, transfer[n], ac_freq[0]).real for n in RAILS)
+
+    # phase noise: rail, bias line and the core's own sources through the pushing, Leeson floor
+    core_freq, core_noise = read_spectrum(core_dir / "noise_core.txt")
+    port_freq, port_noise = read_spectrum(core_dir / "noise_port.txt")
+    r_small = float(np.interp(f0, freq, z_small.real))
+    noise_factor = float(np.interp(f0, port_freq, port_noise)) / (4 * K_BOLTZMANN * kelvin * abs(r_small))
+    power = 0.5 * amplitude ** 2 * abs(oscillator.device(amplitude, fosc).real)
+    q_loaded = oscillator.loaded_q(fosc)
+    sources = {"vcc": (pushing["vcc_v"], vcc_freq, vcc_noise), "vb": (pushing["vb_v"], vb_freq, vb_noise),
+               "core": (pushing["vb_v"], core_freq, core_noise)}
+    offsets = np.logspace(3, 7, 41)
+    curves = {"leeson": [leeson_dbc(noise_factor, kelvin, power, fosc, q_loaded, fm) for fm in offsets]}
+    for name, (k, f, s) in sources.items():
+        curves[name] = [converted_noise_dbc([k], [at(f, s, fm).real], fm) for fm in offsets]
+    curves["total"] = [power_sum_db(*levels) for levels in zip(*curves.values())]
+    header = "offset_hz " + " ".join(f"{name}_dbc" for name in curves)
+    np.savetxt(base / "phase_noise.txt", np.column_stack([offsets, *curves.values()]), header=header, fmt="%.6g")
+    figures = {"trim_code": code}
+    for figure, offset in NOISE_OFFSETS_HZ.items():
+        levels = {name: float(np.interp(np.log(offset), np.log(offsets), curve)) for name, curve in curves.items()}
+        figures[figure] = levels["total"]
+        figures[figure.replace("pn_", "leeson_")] = levels["leeson"]
+
+    figures.update({
+        "spur_dbc": spur_dbc(deviation, relative_am, SPUR_OFFSET_HZ),
+        "pushing_agree_pct": abs(pushing["vcc_v"] - measured["vcc_v"]) / abs(measured["vcc_v"]) * 100,
+        "vb_agree_pct": abs(pushing["vb_v"] - measured["vb_v"]) / abs(measured["vb_v"]) * 100,
+        "k_vcc_model_mhz_per_v": pushing["vcc_v"] / 1e6, "k_vcc_tran_mhz_per_v": measured["vcc_v"] / 1e6,
+        "k_vb_model_mhz_per_v": pushing["vb_v"] / 1e6, "k_vb_tran_mhz_per_v": measured["vb_v"] / 1e6,
+        "k_vdd_buffer_mhz_per_v": pushing["vdd_v"] / 1e6,
+        "pushing_static_mhz_per_v": static / 1e6,
+        "rejection_1m_db": 20 * np.log10(abs(at(ac_freq, transfer["vcc_v"], SPUR_OFFSET_HZ))),
+        "pulling_ppm": max(pulls, key=abs),
+        "offset_model_ppm": (fosc - f0) / f0 * 1e6,
+        "offset_tran_ppm": (before - f0) / f0 * 1e6,
+        "amplitude_ma": amplitude * 1e3,
+        "noise_factor": noise_factor,
+        "loaded_q": q_loaded,
+        "startup_growth_ns": startup_ns(oscillator, kelvin),
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

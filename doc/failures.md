@@ -65,6 +65,13 @@ VB sources, that was not kept in the project; every other figure comes from a be
   pushing start from the unpowered macro (supply ramp, EN, then the start burst at 60 ns), as startup does,
   so that no operating point of the enabled macro is solved. osc at tt gives the same figures both ways
   (offset -2123 ppm from power-up, -2120 ppm after optran), so the transient itself was sound.
+- **core_port's operating point was not Newton's after all.** The resonator's own copy on node rline ends
+  in a DC block, so its line floats at DC, the matrix is singular (xres.xth1.n7), gmin and source stepping
+  fail and ngspice falls back to its built-in pseudo-transient operating point at every corner, although the
+  deck's comment said Newton. Its answers match Newton's (tt, code 0, -51.1-36.9j ohm). A 1 Gohm DC path
+  from rline let Newton converge at tt (code 1, -46.1-17.0j ohm, G_eff 2.74), but at fast_cold gmin
+  stepping ended in NaN and the fallback then stalled for 26 minutes (model at fast_cold). The copy stays
+  floating and the comment now says what runs.
 - **The whole-macro benches ran past their time limits in a full run.** With every bench of the sign-off
   sharing the machine, startup (500 ns, 1 ps maximum step, noise sources on) had not finished after 25
   minutes at any corner (signoff run of the whole macro). Fix: time limits of 60 minutes for startup and
@@ -80,6 +87,15 @@ VB sources, that was not kept in the project; every other figure comes from a be
 - **Four pushing runs overran the bench's time limit.** One operating point and one 140 ns transient for
   each of the four rails took about 44 minutes at tt against the 40 allowed. Fix: one transient from
   power-up with the rail stepped through the four values, 80 ns a step, the last 40 ns of each measured.
+- **The stepped pushing run measured its steps before they settled.** At fast_cold the slope from 2.7 to
+  3.0 V read 1.09 MHz/V, past the row. The frequency in 10 ns slices of that run dips by about 0.9 MHz
+  after each rail step and recovers with a time constant near 17 ns, so the 3.0 V window (40 to 80 ns after
+  the step) read 0.2 MHz low. Two separate osc runs of the same corner at 2.7 and 3.0 V (copies with the
+  rail set) gave -1585.6 and -1608.4 ppm, 0.46 MHz/V, and core currents of 7.546 and 7.566 mA. The core
+  current's 4.6% rise that the stepped run showed from 2.7 to 3.0 V was the same unsettled transient, not the
+  bias block's headroom, as signoff/pending had said. The same runs show that VSS itself carries 101 mV of
+  6 GHz against the board, from the buffer's current in its bond wire, while VB and VREF carry 9.5 and
+  2.1 mV against VSS. Fix: each step is held 120 ns and its last 40 ns are measured (the run ends at 555 ns).
 - **The detuned run was too short to judge.** At 300 ns the tt output was -44 dBm and passed the -40 dBm row,
   but it was growing 9 dB per 100 ns. Fix: 500 ns and a printed growth rate; the oscillator follows the 5%
   detuned resonator at tt (listed in signoff/pending).
@@ -215,3 +231,18 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
   script reads each cap's top plate from the PCell, and the strip spans the plates' whole height.
 - **The buffer bench stopped on an undefined parameter.** Its bias sources picked the bias block's values by
   temperature in a .param, where ngspice does not know temper. Fix: behavioural sources, which do.
+
+## Model
+
+- **The drive pulled the core's base to ground.** The first describing-function runs drove the line from
+  a source at 0 V through 100 ohm, which is a DC path from the base: every amplitude gave +6.4+13.3j ohm,
+  a core without bias (model at tt). Fix: a 100 pF DC block that starts charged from the operating point.
+  The small-signal end of the sweep then reads -45.7-16.4j ohm against -46.6-17.3j from the AC run.
+- **The rails' settling pass started the oscillator.** With the resonator on its line, the 500 ns
+  pseudo-transient of model_rails had not finished after 5 minutes at tt. Fix: the resonator is taken off
+  its line there, as in no_resonator; the rails' operating point and transfers do not depend on it.
+- **The model bench ran past 30 minutes at tt.** Two transistor runs of 260 ns (VCC, then VB) took 13
+  minutes each with the machine shared. Fix: one run in which VCC, then VB, step, and seven drive amplitudes.
+- **The first transistor window came too early after the start burst.** At slow_hot the frequency still
+  fell by 0.25 MHz between 60 and 90 ns after the burst, so the VCC pushing read low (1.71 against the
+  model's 3.04 MHz/V). Fix: the first window starts 105 ns after the burst.

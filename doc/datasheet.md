@@ -1,0 +1,106 @@
+# AreaCoreOscillator datasheet
+
+AreaCoreOscillator is a 6 GHz reference oscillator macro on IHP SG13G2 for the local-oscillator path of a
+C-band transceiver. A series-feedback npn13G2 core presents a negative resistance at its base pad, and an
+off-chip dielectric resonator on a 50 ohm line fixes the frequency. An LDO makes the core's collector rail
+from the 3.3 V rail that the modem's logic shares, a beta-helper mirror biases the core with a PTAT current,
+and a cascode buffer drives 50 ohm.
+
+Every figure below names its source: **extracted** (transistor benches on the drawn and extracted core, bias
+and buffer, with the LDO as a schematic), **model** (aco/model.py on block simulations of the same corner)
+or **estimate**. They come from the sign-off run recorded at the end of this sheet.
+
+## Block diagram
+
+```
+ VDD 3.3 V (2.7..3.6 V)                                               board (off chip)
+   |            |                       |                        ..........................................
+   |     +------+------+  VREF (soft    +-----------+  VCC       : 2 x 0.6 nH  1.45 nH   50 ohm line     :
+ IREF -->|  aco_bias   |  start), IBL   |  aco_ldo  |----+       :  wires     printed   th1 135 deg DR  :
+ EN  --->| PTAT mirror |--------------->| EA + hv   |    |    RES --+--^^^^----^^^^----~~~~~~~===[RLC]~50:
+   |     | beta helper |                | PMOS pass |  decap      :..........................................
+   |     |             |---- VB ---+    +-----------+    |          |
+   |     +-------------+           |            +------+-----+      |
+   |        | VBUF, VCAS           +----------->|  aco_core  |------+
+   |        |                                   | Q1 CBE CE  |
+   |        v                                   | RE RB RC   |--- C (collector)
+   +----> aco_buf <-----------------------------+ trim T0 T1 |
+          npn + hv cascode --> OUT -- 1 nH -- 50 ohm  +---+--+
+                                                    VSSC -- 0.1 nH (four wires) -- ground
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 2.7 to 3.6 V, shared with logic |
+| VSS | ground | bias, LDO and buffer ground (one 0.3 nH wire) |
+| VSSC | ground | the core's emitter ground, its own pad and four wires in parallel |
+| EN | input | enable, active high, rail to rail |
+| IREF | input | 100 uA reference current into the pin, from a source on VDD |
+| RES | RF | the core's base: resonator line through the base wires and printed line |
+| OUT | RF output | 50 ohm, AC-coupled on chip |
+| T0, T1 | input | two-bit reactance trim, each strapped to VDD or ground through 1 kohm |
+
+## Application circuit
+
+| element | value | note |
+|---|---|---|
+| base wires | two of 0.6 nH in parallel | shortest wires, so that their +-20% moves the reactance least |
+| printed series line | 1.45 nH | a short high-impedance trace between the wires and th1 |
+| th1 | 135 degrees at 6 GHz | 50 ohm line from the printed line to the resonator |
+| resonator | Q0 1000, coupling 1 | series-inserted in the 50 ohm line (R = 100 ohm), loaded Q near 500 |
+| th2 and termination | 20 ps, 10 pF DC block, 50 ohm | beyond the resonator |
+| load | 50 ohm through a 1 nH wire | |
+| IREF source | 100 uA | losing its current within 0.2 V of VDD |
+| trim straps | T0, T1 | the code with the largest start gain at test; the benches search it at each corner |
+
+The printed line and th1 are board values chosen for the largest start gain at the worst corner. The trim
+code is a test step: the core's reactance varies over about 68 ohm between corners, more than one setting
+of the board can absorb.
+
+## Electrical characteristics
+
+CHARACTERISTICS
+
+## Phase noise estimate
+
+The phase noise is an estimate. The model converts the low-frequency noise of the rail, of the bias line and
+of the core's own devices (the .noise of the core referred to its bias line, flicker and shot noise of the
+npn13G2 and thermal noise of its resistors) into frequency noise through the pushing factors that the
+balance equations give, and adds a Leeson floor. We depart from the discrete design of "C Band DROs Using
+Microwave Bipolar Devices" (sections IV and V) in these ways:
+
+- **Resonator Q.** The paper's dielectric resonator has an unloaded Q of 12000; ours is a bench resonator
+  with Q0 of 1000 and a loaded Q near 500. Seen at the base through th1, the oscillation runs on the
+  resonance's skirt (the settled frequency is 1600 to 2600 ppm low), where the loop's Q is only LOOPQ. Every
+  converted term and the floor's corner move with it.
+- **Device and bias.** The paper biases one discrete device at 25 mA and 1.8 V VCE. Our core runs eight
+  npn13G2 emitters at about 8 mA and 1 V VCE, below their breakdown near 1.6 V, so the carrier power in the
+  loop is lower and the floor higher.
+- **The LDO's noise.** The paper feeds the collector from a clean supply. Our collector rail carries the LDO's
+  own noise and its reference's, and 10 mV of logic ripple at 1 MHz reaches it through the LDO's rejection
+  (RJ1M at 1 MHz at tt). This term sets the estimate at 10 kHz.
+- **Leeson floor.** The paper gives measured and harmonic-balance figures. We add Leeson's floor with the
+  noise factor taken as the device's noise measure at the line (its open-circuit noise voltage over
+  4kT|R_dev|) and the loop's carrier power from the describing function.
+
+![phase-noise estimate at tt with its contributions](phase_noise.png)
+
+## Curves
+
+![start-up at the four corners](startup_tt.png)
+
+![output spectrum at tt](spectrum_tt.png)
+
+![LDO loop gain at the four corners](ldo_loop.png)
+
+| aco_core | aco_bias | aco_buf |
+|---|---|---|
+| ![core layout](layout_aco_core.png) | ![bias layout](layout_aco_bias.png) | ![buffer layout](layout_aco_buf.png) |
+
+The curves come from doc/plot_datasheet.py and doc/plot_layout.py run on the same sign-off run.
+
+## Limits not met
+
+LIMITS
