@@ -45,7 +45,7 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
      - Spur and phase-noise budgets do not close through K_core
      - major
      - K_core target of 10 MHz/V; VCC and VB noise in the model's sum
-     - model bench (not built; listed)
+     - model bench (rows supply_spur, phase_noise; K_vcc 1.3 to 3.3 MHz/V)
    * - R7
      - LDO overshoot at enable takes Q1 past breakdown
      - blocking
@@ -70,7 +70,7 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
      - Model pushing read in rad/s per volt as Hz/V
      - major
      - divide by 2 pi
-     - pytest on a known resonator (model not built; listed)
+     - tests/test_model.py: a series resonator and a known reactance change (a factor of 2 pi or a sign fails)
    * - S1
      - Only a kind-models configuration, so neither DRC, LVS nor the extracted core is checked
      - blocking for release
@@ -85,7 +85,7 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
      - The model's pushing uses only dX_dev/dV, so the VB path goes unseen
      - major
      - both balance equations with the amplitude derivatives and dR_res/dw
-     - model bench (not built; listed)
+     - model bench: the VB path printed against a transistor run (k_vb_model, k_vb_tran)
    * - S4
      - R_dev goes with C_BE C_E, so the MIM spread alone spans the window
      - major

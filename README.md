@@ -3,50 +3,32 @@
 AreaCoreOscillator is a 6 GHz resonator-stabilised reference oscillator macro on IHP SG13G2, for the
 local-oscillator path of a C-band transceiver. It is a series-feedback bipolar dielectric-resonator
 oscillator: eight npn13G2 emitters with a cap_cmim from base to emitter and another, with a two-bit switched
-bank, from emitter to the core's own ground present a negative resistance at the base, and an off-chip resonator (unloaded Q 1000,
-loaded Q near 500) on a quarter-wave 50 ohm line fixes the frequency. A beta-helper mirror biases the core
-and the buffer from a 100 uA reference current, a capacitor-less LDO makes the core's 2.0 V collector rail
-from the 3.3 V rail that the modem's logic shares, and a cascode buffer drives 50 ohm.
+bank, from emitter to the core's own ground present a negative resistance at the base, and an off-chip
+resonator (unloaded Q 1000, loaded Q near 500) on a 50 ohm line fixes the frequency. A beta-helper mirror
+biases the core and the buffer from a 100 uA reference current, a capacitor-less LDO makes the core's 2.0 V
+collector rail from the 3.3 V rail that the modem's logic shares, and a cascode buffer drives 50 ohm. The
+datasheet is doc/datasheet.md.
 
-The core is drawn (layout/aco_core.py) and every whole-macro bench runs on its extracted netlist; the bias,
-LDO and buffer are simulated as schematics, and the Python model is not built yet (signoff/pending).
+The core, the bias block and the buffer are drawn (layout/), each with its own sign-off configuration. Every
+whole-macro bench runs on the extracted core and buffer; the bias block enters them as its schematic
+(signoff/pending, layout_aco_bias), and the LDO stays a schematic. The Python model (aco/model.py) gives
+the spur, the phase-noise estimate and its agreement with the transistors.
 
-## Block diagram
+## Blocks
 
-```
- VDD 3.3 V (2.7..3.6 V)                                               board (off chip)
-   |            |                       |                        ..........................................
-   |     +------+------+  VREF (soft    +-----------+  VCC       : 2 x 0.6 nH  1.45 nH   50 ohm line     :
- IREF -->|  aco_bias   |  start), IBL   |  aco_ldo  |----+       :  wires     printed   th1 135 deg DR  :
- EN  --->| PTAT mirror |--------------->| EA + hv   |    |    RES --+--^^^^----^^^^----~~~~~~~===[RLC]~50:
-   |     | beta helper |                | PMOS pass |  decap      :..........................................
-   |     |             |---- VB ---+    +-----------+    |          |
-   |     +-------------+           |            +------+-----+      |
-   |        | VBUF, VCAS           +----------->|  aco_core  |------+
-   |        |                                   | Q1 CBE CE  |
-   |        v                                   | RE RB RC   |--- C (collector)
-   +----> aco_buf <-----------------------------+ trim T0 T1 |
-          npn + hv cascode --> OUT -- 1 nH -- 50 ohm  +---+--+
-                                                    VSSC -- 0.1 nH (four wires) -- ground
-```
+| block | ports | source | drawn |
+|---|---|---|---|
+| aco_top | VDD VSS VSSC EN IREF RES OUT T0 T1 | spice/aco_top.spice | |
+| aco_core | B C VCC VB VSSC T0 T1 | xschem/aco_core.sch | layout/aco_core.py, signoff/aco_core.toml |
+| aco_bias | VDD VSS EN IREF VB VBUF VCAS VREF IBL VBS | xschem/aco_bias.sch | layout/aco_bias.py, signoff/aco_bias.toml |
+| aco_ldo | VDD VSS EN VREF IBL VCC VS | xschem/aco_ldo.sch | |
+| aco_buf | VDD VSS IN VBUF VCAS OUT | xschem/aco_buf.sch | layout/aco_buf.py, signoff/aco_buf.toml |
 
-| block | ports | file |
-|---|---|---|
-| aco_top | VDD VSS VSSC EN IREF RES OUT T0 T1 | spice/aco_top.spice |
-| aco_core | B C VCC VB VSSC T0 T1 | xschem/aco_core.sch, layout/aco_core.py |
-| aco_bias | VDD VSS EN IREF VB VBUF VCAS VREF IBL VBS | xschem/aco_bias.sch |
-| aco_ldo | VDD VSS EN VREF IBL VCC VS | xschem/aco_ldo.sch |
-| aco_buf | VDD VSS IN VBUF VCAS OUT | xschem/aco_buf.sch |
-
-Beside the architecture's ports: T0 and T1 set the core's two-bit reactance trim (a production test step;
-each whole-macro bench searches the four codes at its corner and takes the largest start gain, aco/trim.py);
+Beside the architecture's ports: T0 and T1 set the core's two-bit reactance trim (a test step; each
+whole-macro bench searches the four codes at its corner and takes the largest start gain, aco/trim.py);
 aco_ldo's VS reads the rail at the core and lets ldo_loop break the loop (aco_top ties VS to VCC); aco_bias's
-VBS feeds the mirror's bases, which bias_loop breaks from VB (aco_top ties VBS to VB). The core has no start-up
-kick: restored in a copy, it saved 36 ns (1.7 e-folds) at slow_hot and raised the core's VCE peak to 1.70 V
-(doc/failures.md).
-
-The board values are application values in benches/wires.inc: two 0.6 nH base wires in parallel, a 1.45 nH
-printed series line and th1 of 135 degrees at 6 GHz, chosen for the largest worst-corner start gain.
+VBS feeds the mirror's bases, which bias_loop breaks from VB (aco_top ties VBS to VB). The board values
+(two 0.6 nH base wires, a 1.45 nH printed series line, th1 of 135 degrees) are in benches/wires.inc.
 
 ## Results
 
@@ -99,13 +81,14 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`make check` runs pytest, builds the netlists from the schematics with xschem and the core's GDS with
-KLayout, and runs `signoff run` on signoff/aco_core.toml (the drawn core: DRC, LVS, extraction, its own row
-and the planted layout fault) and on signoff/aco.toml (the whole macro); CI (`.ci/run`) installs what these
-use and calls `make check`. `make crossings` runs each block's shortest bench at the three crossing corners,
-outside CI. `signoff` is a tool this project needs and does not contain (it is
-installed on the machine, `signoff help`); only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means
-that everything that failed is listed in signoff/pending, with its reason.
+`make check` runs pytest, builds the netlists from the schematics with xschem and the three layouts with
+KLayout, and runs `signoff run` on signoff/aco_core.toml, aco_bias.toml and aco_buf.toml (each drawn block:
+DRC, LVS, extraction and its own row; the core's planted layout fault) and on signoff/aco.toml (the whole
+macro, the model and the planted LDO fault); CI (`.ci/run`) installs what these use and calls `make check`.
+`make crossings` runs each block's shortest bench at the three crossing corners, outside CI. `signoff` is a
+tool this project needs and does not contain (it is installed on the machine, `signoff help`); only its last
+line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, with its reason.
 
 The project uses numpy, scipy and pytest from PyPI, and ngspice, xschem, KLayout and the IHP SG13G2 kit
 under PDK_ROOT as installed on the machine.
@@ -115,12 +98,13 @@ under PDK_ROOT as installed on the machine.
 | path | what |
 |---|---|
 | xschem/ | the four blocks, their symbols and the two MOS symbols that carry junction areas |
-| layout/aco_core.py | the core's layout (KLayout Python); `make gds` writes build/gds/aco_core.gds |
+| layout/ | one KLayout script for each drawn block and kit.py, their drawing primitives; `make gds` writes build/gds/ |
 | spice/aco_top.spice | the macro: blocks and pad loads |
-| benches/ | ngspice decks; board.inc is the board (supply, reference, EN driver, trim straps, wires, resonator, load, noise), wires.inc the wires and application values; crossings.toml the crossing corners |
+| benches/ | ngspice decks; board.inc is the board (supply, reference, EN driver, trim straps, wires, resonator, load, noise), wires.inc the wires and application values, core_cell.inc the core and buffer on held rails for the model; crossings.toml the crossing corners |
 | aco/measure.py, aco/post.py | frequency, harmonics, start-up, pushing and worst-case picks; each bench's figures |
 | aco/trim.py | the trim search that each whole-macro bench runs, then its deck at the code picked |
-| aco/settle.py | ldo_loop's operating point: a pseudo-transient pass, then Newton from its node voltages |
-| tests/ | pytest on the measurements, the trim pick and the settling pass; tests/faults/ the planted layout fault |
-| signoff/ | aco.toml (whole macro), aco_core.toml (the drawn core), the locked limits copy and the pending list |
-| doc/ | design review table (design_review.rst), design failures, crossings, the layout and start-up plots with their generators |
+| aco/settle.py | an operating point from a pseudo-transient pass, then Newton from its node voltages (ldo_loop, the model's rails) |
+| aco/model.py | the describing-function model and the model bench |
+| tests/ | pytest on the measurements, the trim pick, the settling pass and the model; tests/faults/ the planted faults |
+| signoff/ | aco.toml (whole macro), one configuration for each drawn block, the locked limits copy and the pending list |
+| doc/ | datasheet, design review table (design_review.rst), design failures, crossings, the plots with their generators |
