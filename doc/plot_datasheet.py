@@ -76,11 +76,16 @@ def phase_noise(spec):
     for k, name in enumerate(names[1:], start=1):
         axis.semilogx(data[:, 0], data[:, k], lw=2.0 if name == "total_dbc" else 1.0,
                       label=name.removesuffix("_dbc"))
+    drawn = []
     for corner in CORNERS[1:]:
-        path = run_file(spec, "model", corner, "phase_noise.txt")
+        try:
+            path = run_file(spec, "model", corner, "phase_noise.txt")
+        except FileNotFoundError:
+            continue
         other = np.loadtxt(path, ndmin=2)
         axis.semilogx(other[:, 0], other[:, names.index("total_dbc")], "k:", lw=0.8)
-    axis.set_xlabel("offset (Hz); dotted: total at the other corners")
+        drawn.append(corner)
+    axis.set_xlabel("offset (Hz); dotted: total at " + (", ".join(drawn) or "no other corner"))
     axis.set_ylabel("L (dBc/Hz), estimate")
     axis.set_ylim(-180, -40)
     axis.legend(fontsize=8)

@@ -32,44 +32,29 @@ VBS feeds the mirror's bases, which bias_loop breaks from VB (aco_top ties VBS t
 
 ## Results
 
-Figures from the sign-off run that `.ci/run` made on a clean clone on 2026-12-23 (verdict SIGNOFF OPEN for
-aco, SIGNOFF PASS for aco_core), the whole macro with the extracted core. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C), slow_hot (ss,
-2.7 V, 85 C), fast_cold (ff, 3.6 V, -40 C). Unmet rows are in signoff/pending with their analysis.
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 486887c on 2026-12-23 (HOME empty,
+PATH=/usr/local/bin:/usr/bin:/bin): the whole macro with the extracted core and buffer and the bias and LDO
+schematics. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C), slow_hot (ss, 2.7 V, 85 C), fast_cold
+(ff, 3.6 V, -40 C). Unmet rows are in signoff/pending with their analysis; doc/datasheet.md has the curves.
 
 | figure (row) | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| oscillates from power-up (function_tt, function) | 1 | 0: starts, 2018 ppm low (unmet) | 0: 2454 ppm low (unmet) | 0: 2526 ppm low (unmet) | 0: 1631 ppm low (unmet) | startup |
-| start-up, within 1 dB of final from EN (startup) | 200 ns | 268 (unmet) | 244 (unmet) | 270 (unmet) | 271 (unmet) | startup |
-| settled output in the start-up run | | -1.9 dBm | -4.8 dBm | -3.4 dBm | -2.6 dBm | startup |
-| VCC and core VCE peaks from EN | | 1.96, 1.45 V | 1.70, 1.39 V | 2.05, 1.50 V | 1.87, 1.38 V | startup |
-| frequency error (frequency) | 1000 ppm | 2023 (unmet) | 2483 (unmet) | 2574 (unmet) | 1636 (unmet) | osc |
-| signed offset | | -2023 ppm | -2483 ppm | -2574 ppm | -1636 ppm | osc |
-| output power (output_power) | -8 dBm | -1.9 | -4.7 | -4.0 | -2.6 | osc |
-| supply pushing (supply_pushing) | 1 MHz/V | 0.90 | 0.61 | 0.71 | 1.09 (unmet) | pushing |
-| supply power (supply_power) | 63 mW | 58.2 | | | | osc |
-| second harmonic (stretch) | -25 dBc | -13.1 | -16.8 | -19.7 | -9.5 | osc |
-| highest mean VCE (vce) | 1.6 V | 0.98 | 1.01 | 1.07 | 0.95 | osc |
-| core VCE peak / minimum | | 1.46 / 0.42 V | 1.35 / 0.61 V | 1.49 / 0.59 V | 1.25 / 0.37 V | osc |
-| core current, VCC | | 8.11 mA, 1.80 V | 5.60 mA, 1.63 V | 7.75 mA, 1.92 V | 7.62 mA, 1.59 V | osc |
-| IREF pin | | 1.04 V | 1.11 V | 1.10 V | 0.99 V | osc |
-| start gain G_eff (core_start_gain) | 2 | 2.64 | 2.47 | 2.15 | 2.09 | core_port |
-| trim code; Z_dev at 6 GHz | | 1; -46.0-17.7j | 0; -40.3-9.0j | 0; -39.4-7.8j | 3; -51.3-23.5j ohm | core_port |
-| R_dev where X_dev crosses zero (core_stability_bound) | -42 ohm | -39.3 | -37.2 | -36.8 | -41.0 | core_port |
-| output with no resonator (no_resonator_quiet) | -40 dBm | -50.0 | -54.3 | -53.7 | -48.7 | no_resonator |
-| core current there (no_resonator_core_on) | 4 mA | 7.75 | 5.45 | 7.94 | 6.83 | no_resonator |
+| oscillates from power-up (function_tt, function) | 1 | 0 (unmet) | 0 (unmet) | 0 (unmet) | 0 (unmet) | startup |
+| start-up, within 1 dB of final from EN (startup) | 200 ns | 224 (unmet) | 253 (unmet) | 280 (unmet) | 260 (unmet) | startup |
+| frequency error (frequency) | 1000 ppm | 2061 (unmet) | 2587 (unmet) | 2656 (unmet) | 1655 (unmet) | osc |
+| output power (output_power) | -8 dBm | -1.1 | -4.5 | -4.0 | -1.9 | osc |
+| supply pushing (supply_pushing) | 1 MHz/V | 0.59 | 1.59 (unmet) | 1.38 (unmet) | 0.73 | pushing |
+| supply power (supply_power) | 63 mW | 57.9 | | | | osc |
+| second harmonic (stretch) | -25 dBc | -11.8 | -17.2 | -20.7 | -7.7 | osc |
+| highest mean VCE (vce) | 1.6 V | 0.98 | 1.01 | 1.06 | 0.95 | osc |
+| core current, VCC | | 7.99 mA, 1.79 V | 5.33 mA, 1.60 V | 7.42 mA, 1.88 V | 7.58 mA, 1.59 V | osc |
+| supply spur (supply_spur) | -40 dBc | -53.7 | -48.8 | no figure (pending) | -55.3 | model |
+| phase noise at 1 MHz (phase_noise) | -120 dBc/Hz | -121.6 | -125.1 | no figure (pending) | -123.6 | model |
+| phase noise at 10 kHz (stretch) | -100 dBc/Hz | -77.8 | -84.3 | no figure | -80.1 | model |
+| model against transistors, VCC pushing (model_agreement) | 20% | 32.6 (unmet) | 3.8 | no figure (pending) | 52.4 (unmet) | model |
 | LDO phase margin (ldo_phase_margin) | 45 deg | 82.8 | 84.8 | 82.5 | 80.1 | ldo_loop |
-| LDO rejection at 1 MHz | | -18.3 dB | -10.3 dB | -5.9 dB | -18.9 dB | ldo_loop |
-| bias loop phase margin (bias_phase_margin) | 45 deg | 116.4 | 126.9 | 103.2 | 120.3 | bias_loop |
-| core current mismatch, sigma/mean (bias_mismatch) | 0.02 | 0.0108 | | | | bias_mm, 30 samples |
-
-The model rows (supply spur, phase noise, model agreement) have no bench yet. The crossings of the ranges
-(ff 85 C 2.7 V, ss with bcs passives, ff with wcs passives) are in doc/crossings.md.
-
-![start-up at tt and slow_hot](doc/startup_tt.png)
-
-doc/plot_startup.py draws the plot from the start-up runs of the table at tt and slow_hot, and from the
-slow_hot run with the kick restored in a copy (not in the design); VCC is read against the board ground, so
-it carries the ground wires' 6 GHz bounce. Growth leaves the noise floor only about 120 ns after EN.
+| LDO rejection at 1 MHz | | -19.1 dB | -11.4 dB | -6.5 dB | -19.6 dB | ldo_loop |
+| bias loop phase margin (bias_phase_margin) | 45 deg | 109.6 | 116.4 | 106.6 | 112.0 | bias_loop |
 
 ## Commands
 

@@ -8,7 +8,7 @@ and a cascode buffer drives 50 ohm.
 
 Every figure below names its source: **extracted** (transistor benches on the drawn and extracted core, bias
 and buffer, with the LDO as a schematic), **model** (aco/model.py on block simulations of the same corner)
-or **estimate**. They come from the sign-off run recorded at the end of this sheet.
+or **estimate**. They come from the sign-off run of `.ci/run` on a clean clone of commit 486887c on 2026-12-23; at slow_hot the model gave no figure (signoff/pending).
 
 ## Block diagram
 
@@ -61,7 +61,30 @@ of the board can absorb.
 
 ## Electrical characteristics
 
-CHARACTERISTICS
+Over the four corners of the sign-off: tt (3.3 V, 27 C), slow_cold and slow_hot (ss with wcs passives and
+HBT, 2.7 V, -40 and 85 C, bond wires +20%) and fast_cold (ff with bcs, 3.6 V, -40 C, bond wires -20%). The
+typical column is tt; min and max are taken over all four.
+
+| parameter | min | typ | max | unit | source | specification |
+|---|---|---|---|---|---|---|
+| output power into 50 ohm | -4.5 | -1.1 | -1.1 | dBm | extracted, osc | at least -8 |
+| frequency offset from the resonance | -2656 | -2061 | -1655 | ppm | extracted, osc | within +-1000 (not met) |
+| start-up to within 1 dB of final, from EN | 224 | 224 | 280 | ns | extracted, startup | at most 200 (not met) |
+| supply pushing, worst neighbour slope | 0.59 | 0.59 | 1.59 | MHz/V | extracted, pushing | at most 1 (not met at slow_cold and slow_hot) |
+| supply power | | 57.9 | | mW | extracted, osc | at most 63 at tt |
+| second harmonic | -20.7 | -11.8 | -7.7 | dBc | extracted, osc | stretch: -25 (not met) |
+| highest mean VCE of any npn13G2 | 0.95 | 0.98 | 1.06 | V | extracted, osc | at most 1.6 |
+| core VCE peak | 1.25 | 1.43 | 1.44 | V | extracted, osc | |
+| core current | 5.33 | 7.99 | 7.99 | mA | extracted, osc | |
+| VCC | 1.59 | 1.79 | 1.88 | V | extracted, osc | |
+| spur, 10 mV at 1 MHz on VDD | -55.3 | -53.7 | -48.8 | dBc | model, three corners | at most -40 (no figure at slow_hot) |
+| phase noise at 1 MHz | -125.1 | -121.6 | -121.6 | dBc/Hz | model, estimate, three corners | at most -120 (no figure at slow_hot) |
+| phase noise at 10 kHz | -84.3 | -77.8 | -77.8 | dBc/Hz | model, estimate | stretch: -100 (not met) |
+| core pushing on VCC, model against transistors | 3.8 | 32.6 | 52.4 | % | model | at most 20 (not met at tt and fast_cold) |
+| LDO phase margin | 80.1 | 82.8 | 84.8 | deg | ldo_loop | at least 45 |
+| bias loop phase margin | 106.6 | 109.6 | 116.4 | deg | bias_loop | at least 45 |
+
+The LDO and the bias block enter the whole-macro benches as schematics.
 
 ## Phase noise estimate
 
@@ -73,14 +96,15 @@ Microwave Bipolar Devices" (sections IV and V) in these ways:
 
 - **Resonator Q.** The paper's dielectric resonator has an unloaded Q of 12000; ours is a bench resonator
   with Q0 of 1000 and a loaded Q near 500. Seen at the base through th1, the oscillation runs on the
-  resonance's skirt (the settled frequency is 1600 to 2600 ppm low), where the loop's Q is only LOOPQ. Every
-  converted term and the floor's corner move with it.
+  resonance's skirt (the settled frequency is 1600 to 2600 ppm low), where the loop's Q at the line is only 45
+  (slow_hot) to 137 (fast_cold). Every converted term and the floor move with it.
 - **Device and bias.** The paper biases one discrete device at 25 mA and 1.8 V VCE. Our core runs eight
   npn13G2 emitters at about 8 mA and 1 V VCE, below their breakdown near 1.6 V, so the carrier power in the
   loop is lower and the floor higher.
 - **The LDO's noise.** The paper feeds the collector from a clean supply. Our collector rail carries the LDO's
   own noise and its reference's, and 10 mV of logic ripple at 1 MHz reaches it through the LDO's rejection
-  (RJ1M at 1 MHz at tt). This term sets the estimate at 10 kHz.
+  (-18.3 dB at 1 MHz at tt, -5.9 dB at slow_hot). With the bias line's noise it sets the estimate at
+  10 kHz, where each of the two terms is near -81 dBc/Hz at tt.
 - **Leeson floor.** The paper gives measured and harmonic-balance figures. We add Leeson's floor with the
   noise factor taken as the device's noise measure at the line (its open-circuit noise voltage over
   4kT|R_dev|) and the loop's carrier power from the describing function.
@@ -103,4 +127,9 @@ The curves come from doc/plot_datasheet.py and doc/plot_layout.py run on the sam
 
 ## Limits not met
 
-LIMITS
+The oscillator starts at every corner but settles 1650 to 2660 ppm below the resonance, so the function
+rows are not met. The model shows the cause: from small signal to full amplitude the core's reactance at the
+line rises by about 11 ohm (its reflection phase turns by about 65 degrees), and the balance lands on the
+resonance's skirt. Start-up (224 to 280 ns), supply pushing at the slow corners, the model's agreement at tt and
+fast_cold and the stretch rows are not met either. signoff/pending holds each with its analysis, and
+doc/failures.md the attempts.
