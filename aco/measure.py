@@ -84,8 +84,9 @@ def frequency(time, value, start, stop):
 
 # HARMONICS
 
-def harmonics(time, value, f0, start, stop, count=3):
-    """Peak amplitudes of harmonics 1..count of f0 over a whole number of periods (least squares)."""
+def phasors(time, value, f0, start, stop, count=3):
+    """Complex amplitudes a - jb of harmonics 1..count of f0 (a cos + b sin), over a whole number of
+    periods from the window's first sample (least squares)."""
     t, v = window(time, value, start, stop)
     periods = int(np.floor((t[-1] - t[0]) * f0))
     if periods < 4:
@@ -98,7 +99,12 @@ def harmonics(time, value, f0, start, stop, count=3):
         phase = 2 * np.pi * k * f0 * (grid - grid[0])
         columns += [np.cos(phase), np.sin(phase)]
     fit, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
-    return np.hypot(fit[1::2], fit[2::2])
+    return fit[1::2] - 1j * fit[2::2]
+
+
+def harmonics(time, value, f0, start, stop, count=3):
+    """Peak amplitudes of harmonics 1..count of f0 over a whole number of periods (least squares)."""
+    return np.abs(phasors(time, value, f0, start, stop, count))
 
 
 def dbm(amplitude, resistance=50.0):

@@ -196,24 +196,13 @@ def at(freq, values, target):
     return np.interp(np.log(target), np.log(freq), values.real) + 1j * np.interp(np.log(target), np.log(freq), values.imag)
 
 
-def phasor(time, value, freq, start, stop):
-    """Complex amplitude of the fundamental over a whole number of periods (least squares)."""
-    t, v = measure.window(time, value, start, stop)
-    periods = int(np.floor((t[-1] - t[0]) * freq))
-    grid = t[0] + np.arange(64 * periods) / 64 / freq
-    samples = np.interp(grid, t, v)
-    phase = 2 * np.pi * freq * grid
-    fit, *_ = np.linalg.lstsq(np.column_stack([np.ones_like(grid), np.cos(phase), np.sin(phase)]), samples, rcond=None)
-    return complex(fit[1], -fit[2])
-
-
 def drive_point(folder, f0):
     """Current amplitude at the line and the device impedance from one drive run."""
     time, line, source, feed = measure.load_wrdata(folder / "drive.txt", count=3)
     stop = time[-1]
-    v_line = phasor(time, line, f0, stop - DRIVE_WINDOW_S, stop)
-    current = (phasor(time, source, f0, stop - DRIVE_WINDOW_S, stop)
-               - phasor(time, feed, f0, stop - DRIVE_WINDOW_S, stop)) / DRIVE_OHM
+    v_line = measure.phasors(time, line, f0, stop - DRIVE_WINDOW_S, stop, count=1)[0]
+    current = (measure.phasors(time, source, f0, stop - DRIVE_WINDOW_S, stop, count=1)[0]
+               - measure.phasors(time, feed, f0, stop - DRIVE_WINDOW_S, stop, count=1)[0]) / DRIVE_OHM
     if abs(current) == 0:
         raise measure.WaveformError(f"{folder}: no drive current")
     return abs(current), v_line / current
