@@ -218,8 +218,8 @@ class Runner:
         folder = self.base / name
         folder.mkdir(parents=True, exist_ok=True)
         lines = (trim.ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-        assignments = " ".join(f"{key}={value:.9g}" for key, value in params.items())
-        (folder / f"{bench}.sp").write_text("\n".join([lines[0], f".param {assignments}", *lines[1:]]) + "\n")
+        assignments = [f".param {' '.join(f'{key}={value:.9g}' for key, value in params.items())}"] if params else []
+        (folder / f"{bench}.sp").write_text("\n".join([lines[0], *assignments, *lines[1:]]) + "\n")
         trim.simulate(bench, folder, self.code, decks=folder)
         return folder
 
@@ -243,7 +243,10 @@ def main(argv=None):
 
     # the core: small-signal one-ports and noise, then the describing function
     core_dir = runner.run("model_core", "model_core", quiet)
-    freq, (z_small, z_res) = read_complex(core_dir / "port.txt", 2)
+    freq, (z_small,) = read_complex(core_dir / "port.txt", 1)
+    res_freq, (z_res,) = read_complex(runner.run("model_res", "model_res", {}) / "port.txt", 1)
+    if not np.allclose(res_freq, freq):
+        raise measure.WaveformError("model_res and model_core swept different frequencies")
     f0 = read_values(core_dir / "meta.txt")["fres_hz"]
     slope = np.polyfit(freq - f0, z_small, 1)[0]
     amplitudes, impedances = [], []
@@ -271,7 +274,7 @@ def main(argv=None):
     pulls = []
     for load in PULL_LOADS_OHM:
         folder = runner.run("model_core", f"model_load_{load:.0f}", dict(quiet, load_ohm=load))
-        _, (z_load, _) = read_complex(folder / "port.txt", 2)
+        _, (z_load,) = read_complex(folder / "port.txt", 1)
         dz = complex(np.interp(f0, freq, z_load.real - z_small.real), np.interp(f0, freq, z_load.imag - z_small.imag))
         pulls.append(oscillator.sensitivity(amplitude, fosc, dz)[1] / fosc * 1e6)
 

@@ -1,16 +1,10 @@
-AreaCoreOscillator model inputs from the core: small-signal one-port, its noise, and the resonator
-.param detune=1 with_dr=1 noise=0
+AreaCoreOscillator model inputs from the core: small-signal one-port at the line and its noise
 .include $ROOT/benches/core_cell.inc
-.include $ROOT/benches/resonator.inc
-.param tsrc=1 kb=1.380649e-23 tsn=20p tns=5p
-.param iburst=0 tburst=0 tb0=0
 .csparam fres={fres}
 
-* port at the line, and the resonator on its own copy of the line
+* port at the line; the resonator is model_res's, in a deck of its own: a copy here floated at DC
+* behind its DC block, and at slow_hot no operating point was found (doc/failures.md, Model)
 iport 0 line dc 0 ac 1
-xres rline resonator
-iportr 0 rline dc 0 ac 1
-* the copy floats at DC behind its DC block, as in core_port
 
 .control
 set num_threads=1
@@ -20,9 +14,9 @@ let icore_ma = 1e3*i(lvssc)
 echo "icore_ma = $&icore_ma" > core.txt
 echo "fres_hz = $&fres" > meta.txt
 
-* one-ports near the resonance: the device, and the resonator within +-0.5%
+* the device's one-port near the resonance, within +-0.5%
 ac lin 201 5.97g 6.03g
-wrdata port.txt v(line) v(rline)
+wrdata port.txt v(line)
 
 * the core's low-frequency noise referred to its bias line, as a voltage on VB
 noise v(xcore.e) vvb dec 20 1k 100meg

@@ -8,13 +8,14 @@ xres line resonator
 .options method=trap klu
 
 * One transient from power-up: the rail ramps to 2.7 V over 10 ns, EN follows at 30 ns and the burst
-* (benches/burst.inc) starts the resonator at 60 ns; the 2.7 V point is measured 90 ns after the burst,
-* as in the osc bench. Each later rail is reached by a 2 ns ramp and held 120 ns, of which the last
-* 40 ns are measured. After a step the frequency dips and recovers with a time constant near 17 ns
+* (benches/burst.inc) starts the resonator at 60 ns; the 2.7 V point is measured 150 ns after the burst:
+* 90 ns after it, as in the osc bench, the frequency was still falling at slow_hot (doc/failures.md,
+* Benches). Each later rail is reached by a 2 ns ramp and held 120 ns, of which the last 40 ns are
+* measured. After a step the frequency dips and recovers with a time constant near 17 ns
 * (fast_cold): with 40 ns of settling the 3.0 V window still read 0.2 MHz low, and the slope from
 * 2.7 V came out 1.09 MHz/V against 0.45 MHz/V from two separate osc runs (doc/failures.md, Benches).
 * Four separate runs, each with its own operating point and burst, took 44 minutes.
-.param t27=195n tstep=120n
+.param t27=255n tstep=120n
 vsup vsup 0 pwl(0 0 10n 2.7 {t27} 2.7 {t27+2n} 3.0 {t27+tstep} 3.0 {t27+tstep+2n} 3.3
 + {t27+2*tstep} 3.3 {t27+2*tstep+2n} 3.6)
 * EN: 20 ns after the rail, then on the rail
@@ -24,15 +25,15 @@ ven ven 0 pwl(0 0 30n 0 30.1n 2.7 {t27} 2.7 {t27+2n} 3.0 {t27+tstep} 3.0 {t27+ts
 .control
 set num_threads=1
 save v(load) v(loadn) v(vsup)
-tran 1p 555n 150n 1p
+tran 1p 615n 210n 1p
 let vout = v(load) - v(loadn)
 wrdata pushing.txt vout v(vsup)
 echo "fres_hz = $&fres" > meta.txt
 * each rail's measured window ends where the next ramp starts
 echo "window_s = 40e-9" >> meta.txt
-echo "end_2.7 = 195e-9" >> meta.txt
-echo "end_3.0 = 315e-9" >> meta.txt
-echo "end_3.3 = 435e-9" >> meta.txt
-echo "end_3.6 = 555e-9" >> meta.txt
+echo "end_2.7 = 255e-9" >> meta.txt
+echo "end_3.0 = 375e-9" >> meta.txt
+echo "end_3.3 = 495e-9" >> meta.txt
+echo "end_3.6 = 615e-9" >> meta.txt
 .endc
 .end

@@ -91,21 +91,29 @@ The LDO and the bias block enter the whole-macro benches as schematics.
 The phase noise is an estimate. The model converts the low-frequency noise of the rail, of the bias line and
 of the core's own devices (the .noise of the core referred to its bias line, flicker and shot noise of the
 npn13G2 and thermal noise of its resistors) into frequency noise through the pushing factors that the
-balance equations give, and adds a Leeson floor. We depart from the discrete design of "C Band DROs Using
+balance equations give, and adds a Leeson floor. The macro departs from the discrete design of "C Band DROs Using
 Microwave Bipolar Devices" (sections IV and V) in these ways:
 
-- **Resonator Q.** The paper's dielectric resonator has an unloaded Q of 12000; ours is a bench resonator
+- **Resonator Q.** The paper's dielectric resonator has an unloaded Q of 12000; the application circuit's is a resonator
   with Q0 of 1000 and a loaded Q near 500. Seen at the base through th1, the oscillation runs on the
   resonance's skirt (the settled frequency is 1600 to 2600 ppm low), where the loop's Q at the line is only 45
   (slow_hot) to 137 (fast_cold). Every converted term and the floor move with it.
-- **Device and bias.** The paper biases one discrete device at 25 mA and 1.8 V VCE. Our core runs eight
+- **Device and bias.** The paper biases one discrete device at 25 mA and 1.8 V VCE. This core runs eight
   npn13G2 emitters at about 8 mA and 1 V VCE, below their breakdown near 1.6 V, so the carrier power in the
   loop is lower and the floor higher.
-- **The LDO's noise.** The paper feeds the collector from a clean supply. Our collector rail carries the LDO's
-  own noise and its reference's, and 10 mV of logic ripple at 1 MHz reaches it through the LDO's rejection
-  (-18.3 dB at 1 MHz at tt, -5.9 dB at slow_hot). With the bias line's noise it sets the estimate at
-  10 kHz, where each of the two terms is near -81 dBc/Hz at tt.
-- **Leeson floor.** The paper gives measured and harmonic-balance figures. We add Leeson's floor with the
+- **The rail's noise.** The paper feeds the collector from a clean supply. Here the collector rail carries
+  the noise and the logic's ripple of the LDO's reference, VREF from the bias block, which the LDO copies
+  to VCC with its gain of 2. At 1 MHz the LDO's own loop hardly matters: with its Miller capacitor or its
+  decoupling taken out of a copy, VCC's transfer from VDD stays 0.111 at tt (0.112 with both in; the model's
+  rails deck at tt, run outside the sign-off), while VREF follows VDD by 0.24 at slow_hot. The bias block's
+  PTAT resistor (R1), the helper mirror's PB and its degeneration RSB give most of the rail's 180 to 186 nV/rtHz
+  at 1 MHz (.noise of the rails deck at slow_hot, by device), four times the architecture's 45 nV/rtHz, and
+  the bias line's noise comes from the same devices. At 1 MHz the bias line's term leads at tt (-123.4 of
+  -121.6 dBc/Hz, VCC -127.4, Leeson -133.2; model at tt), and at 10 kHz the two terms are each near
+  -81 dBc/Hz. The model adds the rail's and the bias line's terms as powers, although they come from the
+  same devices and their frequency effects partly cancel, as the ripple's do (K_vcc T_vcc + K_vb T_vb at
+  1 MHz is +0.02-0.22j MHz/V at tt against 0.37 and 0.58 MHz/V apart); the estimate is pessimistic there.
+- **Leeson floor.** The paper gives measured and harmonic-balance figures. The model adds Leeson's floor with the
   noise factor taken as the device's noise measure at the line (its open-circuit noise voltage over
   4kT|R_dev|) and the loop's carrier power from the describing function.
 

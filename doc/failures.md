@@ -96,6 +96,18 @@ VB sources, that was not kept in the project; every other figure comes from a be
   bias block's headroom, as signoff/pending had said. The same runs show that VSS itself carries 101 mV of
   6 GHz against the board, from the buffer's current in its bond wire, while VB and VREF carry 9.5 and
   2.1 mV against VSS. Fix: each step is held 120 ns and its last 40 ns are measured (the run ends at 555 ns).
+- **The stepped pushing run measured its 2.7 V point before the start had settled** (supply_pushing, the
+  second recorded attempt). The row read 1.59 and 1.38 MHz/V at slow_cold and slow_hot, all of it between
+  2.7 and 3.0 V, while the model's small-signal sum of the rails at 2.7 V was -0.28 MHz/V (model at
+  slow_hot: VCC and VB follow VDD by 0.021 and 0.011 at 1 kHz, VCAS by 0.59) and a DC sweep of the rails'
+  deck at slow_hot moved VCC by only 2.7 mV from 2.7 to 3.0 V. The frequency in 20 ns slices of a slow_cold run with a
+  longer first hold still rose after the burst: 5984.50 MHz at 150 ns, 5984.62 at 190 ns and 5984.81 at
+  230 ns, so the old window (155 to 195 ns, 95 to 135 ns after the burst) read the 2.7 V point about
+  0.4 MHz low. Fix: the 2.7 V rail is held to 255 ns and its point measured from 215 ns, 155 ns after the
+  burst (the run ends at 615 ns); pushing at slow_cold then reads 5984.818, 5984.958, 5984.901 and 5984.876
+  MHz at 2.7, 3.0, 3.3 and 3.6 V, 0.47 MHz/V (pushing at slow_cold), with the 2.7 V point still rising
+  by about 0.06 MHz in 20 ns. The run took 55 minutes with three other runs on the machine, and the bench's
+  time limit is now 90 minutes.
 - **The detuned run was too short to judge.** At 300 ns the tt output was -44 dBm and passed the -40 dBm row,
   but it was growing 9 dB per 100 ns. Fix: 500 ns and a printed growth rate; the oscillator follows the 5%
   detuned resonator at tt (listed in signoff/pending).
@@ -246,3 +258,21 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
 - **The first transistor window came too early after the start burst.** At slow_hot the frequency still
   fell by 0.25 MHz between 60 and 90 ns after the burst, so the VCC pushing read low (1.71 against the
   model's 3.04 MHz/V). Fix: the first window starts 105 ns after the burst.
+- **The model found no operating point of the core at slow_hot.** model_core carried its own copy of the
+  resonator, whose line floats at DC behind the termination's DC block; the singular matrix sent ngspice to
+  its built-in pseudo-transient, which stopped there with timestep too small, and a 1 Gohm DC path in that
+  deck stalled at fast_cold (above, Benches). Fix: the resonator's one-port comes from a deck of its own,
+  model_res (the resonator alone with a 1 Gohm DC path), and model_core holds the core alone, whose operating
+  point Newton then finds with gmin stepping at slow_hot (model at slow_hot: spur -48.7 dBc, phase noise
+  -121.95 dBc/Hz at 1 MHz, VCC pushing 3.04 MHz/V against 2.94 from transistors, 3.4%).
+- **The model's core pushing disagrees with the transistors at tt and fast_cold** (model_agreement, first
+  recorded attempt: analysis). The model gives 3.34 and 2.76 MHz/V on VCC against 2.52 and 1.81 MHz/V from
+  the transistor run (32.6% and 52.4%), and on VB -8.20 and -8.12 against -4.97 and -4.74 MHz/V, while
+  slow_hot agrees on VCC (3.04 against 2.94 MHz/V, 3.4%) but not on VB (-4.47 against -2.33). Two causes
+  were checked and ruled out. Self-heating: the kit's npn13G2 (VBIC, selft 1) at Nx = 2 has rth 6.1 K/mW
+  and cth 0.83 pJ/K, a thermal time constant of 5 ns, so the drive runs' window (7 to 12 ns) holds most
+  of it. An unsettled transistor window: in 10 ns slices of model_push at tt the frequency after the VCC
+  step recovers with a time constant near 12 ns and moves by 0.003 MHz across the 200 to 230 ns window,
+  for a 0.255 MHz step. Not yet checked: the drive runs' 100 ohm source sets the harmonics' termination,
+  which differs from the line's, and the core's AM-PM (the reactance rises 11 ohm from small signal to the
+  balance) enters every pushing factor through dZ_dev/dA.
