@@ -32,7 +32,7 @@ VBS feeds the mirror's bases, which bias_loop breaks from VB (aco_top ties VBS t
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 486887c on 2026-12-23 (HOME empty,
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 9adbe3c on 2026-12-23 (HOME empty, 81 minutes,
 PATH=/usr/local/bin:/usr/bin:/bin): the whole macro with the extracted core and buffer and the bias and LDO
 schematics. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C), slow_hot (ss, 2.7 V, 85 C), fast_cold
 (ff, 3.6 V, -40 C). Unmet rows are in signoff/pending with their analysis; doc/datasheet.md has the curves.
@@ -43,17 +43,19 @@ schematics. Corners: tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C), slow_hot (s
 | start-up, within 1 dB of final from EN (startup) | 200 ns | 224 (unmet) | 253 (unmet) | 280 (unmet) | 260 (unmet) | startup |
 | frequency error (frequency) | 1000 ppm | 2061 (unmet) | 2587 (unmet) | 2656 (unmet) | 1655 (unmet) | osc |
 | output power (output_power) | -8 dBm | -1.1 | -4.5 | -4.0 | -1.9 | osc |
-| supply pushing (supply_pushing) | 1 MHz/V | 0.59 | 1.59 (unmet) | 1.38 (unmet) | 0.73 | pushing |
+| supply pushing (supply_pushing) | 1 MHz/V | 0.65 | 0.47 | 0.32 | 0.59 | pushing |
 | supply power (supply_power) | 63 mW | 57.9 | | | | osc |
 | second harmonic (stretch) | -25 dBc | -11.8 | -17.2 | -20.7 | -7.7 | osc |
 | highest mean VCE (vce) | 1.6 V | 0.98 | 1.01 | 1.06 | 0.95 | osc |
 | core current, VCC | | 7.99 mA, 1.79 V | 5.33 mA, 1.60 V | 7.42 mA, 1.88 V | 7.58 mA, 1.59 V | osc |
-| supply spur (supply_spur) | -40 dBc | -53.7 | -48.8 | no figure (pending) | -55.3 | model |
-| phase noise at 1 MHz (phase_noise) | -120 dBc/Hz | -121.6 | -125.1 | no figure (pending) | -123.6 | model |
-| phase noise at 10 kHz (stretch) | -100 dBc/Hz | -77.8 | -84.3 | no figure | -80.1 | model |
-| model against transistors, VCC pushing (model_agreement) | 20% | 32.6 (unmet) | 3.8 | no figure (pending) | 52.4 (unmet) | model |
+| supply spur (supply_spur) | -40 dBc | -53.7 | -48.8 | -48.7 | -55.3 | model |
+| phase noise at 1 MHz (phase_noise) | -120 dBc/Hz | -121.6 | -125.1 | -122.0 | -123.6 | model |
+| phase noise at 10 kHz (stretch) | -100 dBc/Hz | -77.8 | -84.3 | -77.9 | -80.1 | model |
+| model against transistors, VCC pushing (model_agreement) | 20% | 32.6 (unmet) | 3.9 | 3.4 | 52.4 (unmet) | model |
+| core pushing on VCC, model / transistors | | 3.34 / 2.52 MHz/V | 1.26 / 1.21 MHz/V | 3.04 / 2.94 MHz/V | 2.76 / 1.81 MHz/V | model |
+| core pushing on VB, model / transistors | | -8.20 / -4.97 MHz/V | -0.95 / +0.02 MHz/V | -4.47 / -2.33 MHz/V | -8.12 / -4.74 MHz/V | model |
 | LDO phase margin (ldo_phase_margin) | 45 deg | 82.8 | 84.8 | 82.5 | 80.1 | ldo_loop |
-| LDO rejection at 1 MHz | | -19.1 dB | -11.4 dB | -6.5 dB | -19.6 dB | ldo_loop |
+| rejection from VDD to VCC at 1 MHz; the LDO's own share (VREF's part taken out) | | -19.1; -65.5 dB | -11.4; -59.1 dB | -6.5; -48.3 dB | -19.6; -69.0 dB | ldo_loop |
 | bias loop phase margin (bias_phase_margin) | 45 deg | 109.6 | 116.4 | 106.6 | 112.0 | bias_loop |
 
 ## Commands

@@ -6,9 +6,9 @@ off-chip dielectric resonator on a 50 ohm line fixes the frequency. An LDO makes
 from the 3.3 V rail that the modem's logic shares, a beta-helper mirror biases the core with a PTAT current,
 and a cascode buffer drives 50 ohm.
 
-Every figure below names its source: **extracted** (transistor benches on the drawn and extracted core, bias
-and buffer, with the LDO as a schematic), **model** (aco/model.py on block simulations of the same corner)
-or **estimate**. They come from the sign-off run of `.ci/run` on a clean clone of commit 486887c on 2026-12-23; at slow_hot the model gave no figure (signoff/pending).
+Every figure below names its source: **extracted** (transistor benches on the drawn and extracted core and
+buffer, with the bias block and the LDO as schematics), **model** (aco/model.py on block simulations of the same corner)
+or **estimate**. They come from the sign-off run of `.ci/run` on a clean clone of commit 9adbe3c on 2026-12-23.
 
 ## Block diagram
 
@@ -70,17 +70,19 @@ typical column is tt; min and max are taken over all four.
 | output power into 50 ohm | -4.5 | -1.1 | -1.1 | dBm | extracted, osc | at least -8 |
 | frequency offset from the resonance | -2656 | -2061 | -1655 | ppm | extracted, osc | within +-1000 (not met) |
 | start-up to within 1 dB of final, from EN | 224 | 224 | 280 | ns | extracted, startup | at most 200 (not met) |
-| supply pushing, worst neighbour slope | 0.59 | 0.59 | 1.59 | MHz/V | extracted, pushing | at most 1 (not met at slow_cold and slow_hot) |
+| supply pushing, worst neighbour slope | 0.32 | 0.65 | 0.65 | MHz/V | extracted, pushing | at most 1 |
 | supply power | | 57.9 | | mW | extracted, osc | at most 63 at tt |
 | second harmonic | -20.7 | -11.8 | -7.7 | dBc | extracted, osc | stretch: -25 (not met) |
 | highest mean VCE of any npn13G2 | 0.95 | 0.98 | 1.06 | V | extracted, osc | at most 1.6 |
 | core VCE peak | 1.25 | 1.43 | 1.44 | V | extracted, osc | |
 | core current | 5.33 | 7.99 | 7.99 | mA | extracted, osc | |
 | VCC | 1.59 | 1.79 | 1.88 | V | extracted, osc | |
-| spur, 10 mV at 1 MHz on VDD | -55.3 | -53.7 | -48.8 | dBc | model, three corners | at most -40 (no figure at slow_hot) |
-| phase noise at 1 MHz | -125.1 | -121.6 | -121.6 | dBc/Hz | model, estimate, three corners | at most -120 (no figure at slow_hot) |
+| spur, 10 mV at 1 MHz on VDD | -55.3 | -53.7 | -48.7 | dBc | model | at most -40 |
+| phase noise at 1 MHz | -125.1 | -121.6 | -121.6 | dBc/Hz | model, estimate | at most -120 |
 | phase noise at 10 kHz | -84.3 | -77.8 | -77.8 | dBc/Hz | model, estimate | stretch: -100 (not met) |
-| core pushing on VCC, model against transistors | 3.8 | 32.6 | 52.4 | % | model | at most 20 (not met at tt and fast_cold) |
+| core pushing on VCC, model against transistors | 3.4 | 32.6 | 52.4 | % | model | at most 20 (not met at tt and fast_cold) |
+| rejection from VDD to VCC at 1 MHz | -19.6 | -19.1 | -6.5 | dB | ldo_loop | |
+| the LDO's own share of it (VREF's part taken out) | -69.0 | -65.5 | -48.3 | dB | ldo_loop | |
 | LDO phase margin | 80.1 | 82.8 | 84.8 | deg | ldo_loop | at least 45 |
 | bias loop phase margin | 106.6 | 109.6 | 116.4 | deg | bias_loop | at least 45 |
 
@@ -103,11 +105,12 @@ Microwave Bipolar Devices" (sections IV and V) in these ways:
   loop is lower and the floor higher.
 - **The rail's noise.** The paper feeds the collector from a clean supply. Here the collector rail carries
   the noise and the logic's ripple of the LDO's reference, VREF from the bias block, which the LDO copies
-  to VCC with its gain of 2. At 1 MHz the LDO's own loop hardly matters: with its Miller capacitor or its
+  to VCC with its gain of 2. At 1 MHz the LDO's own share of the rejection is -65.5 dB at tt against -19.1 dB
+  in all (ldo_loop), and its loop hardly matters there: with its Miller capacitor or its
   decoupling taken out of a copy, VCC's transfer from VDD stays 0.111 at tt (0.112 with both in; the model's
   rails deck at tt, run outside the sign-off), while VREF follows VDD by 0.24 at slow_hot. The bias block's
   PTAT resistor (R1), the helper mirror's PB and its degeneration RSB give most of the rail's 180 to 186 nV/rtHz
-  at 1 MHz (.noise of the rails deck at slow_hot, by device), four times the architecture's 45 nV/rtHz, and
+  at 1 MHz (.noise of the rails deck at tt and slow_hot, run outside the sign-off; by device at slow_hot), four times the architecture's 45 nV/rtHz, and
   the bias line's noise comes from the same devices. At 1 MHz the bias line's term leads at tt (-123.4 of
   -121.6 dBc/Hz, VCC -127.4, Leeson -133.2; model at tt), and at 10 kHz the two terms are each near
   -81 dBc/Hz. The model adds the rail's and the bias line's terms as powers, although they come from the
@@ -138,6 +141,6 @@ The curves come from doc/plot_datasheet.py and doc/plot_layout.py run on the sam
 The oscillator starts at every corner but settles 1650 to 2660 ppm below the resonance, so the function
 rows are not met. The model shows the cause: from small signal to full amplitude the core's reactance at the
 line rises by about 11 ohm (its reflection phase turns by about 65 degrees), and the balance lands on the
-resonance's skirt. Start-up (224 to 280 ns), supply pushing at the slow corners, the model's agreement at tt and
-fast_cold and the stretch rows are not met either. signoff/pending holds each with its analysis, and
+resonance's skirt. Start-up (224 to 280 ns), the model's agreement at tt and fast_cold and the stretch rows are not met
+either. signoff/pending holds each with its analysis, and
 doc/failures.md the attempts.
