@@ -55,7 +55,8 @@ def startup(folder):
         print(f"note: no settled tone at the output ({err})")
         figures["osc_ok"] = 0
         return figures
-    ends, env = measure.envelope(time, vout, result["freq_hz"])
+    # the envelope in periods of the resonance, which a start-up that has not settled still defines
+    ends, env = measure.envelope(time, vout, meta["fres_hz"])
     final = float(np.median(env[ends >= start]))
     settled = np.all(np.abs(20 * np.log10(env[ends >= start] / final)) <= 0.1)
     ok = result["freq_error_ppm"] <= 1000 and result["pout_dbm"] >= -8 and settled

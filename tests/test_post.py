@@ -55,3 +55,18 @@ def test_meta_refuses_unparsed_line(tmp_path):
     (tmp_path / "meta.txt").write_text("fres_hz 6e9\n")
     with pytest.raises(WaveformError):
         post.read_meta(tmp_path)
+
+
+def test_startup_settle_time_of_an_off_resonance_tone(tmp_path):
+    # a 0.2 V tone 2000 ppm below the resonance, enabled at 20 ns, whose amplitude grows 1 dB/ns from
+    # -40 dB until 150 ns: it is within 1 dB of final from 149 ns, 129 ns after EN
+    fres, enable = 6e9, 20e-9
+    time = np.arange(0, 300e-9, 1e-12)
+    gain_db = np.clip(-40 + (time - 110e-9) * 1e9, -40, 0)
+    vout = 0.2 * 10 ** (gain_db / 20) * np.sin(2 * np.pi * fres * (1 - 2e-3) * time)
+    np.savetxt(tmp_path / "startup.txt", np.column_stack([time, vout, time, 0 * time + 1, time, 0 * time + 2]))
+    (tmp_path / "meta.txt").write_text(f"fres_hz = {fres}\nenable_s = {enable}\n")
+    figures = post.startup(tmp_path)
+    assert figures["startup_ns"] == pytest.approx(129, abs=0.5)
+    assert figures["final_freq_error_ppm"] == pytest.approx(2000, rel=1e-3)
+    assert figures["osc_ok"] == 0
