@@ -45,7 +45,9 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
      - Spur and phase-noise budgets do not close through K_core
      - major
      - K_core target of 10 MHz/V; VCC and VB noise in the model's sum
-     - model bench (rows supply_spur, phase_noise; K_vcc 1.3 to 3.3 MHz/V)
+     - model bench (rows supply_spur, phase_noise, met at every corner; K_vcc 1.3 to 3.3 MHz/V); VCC noise
+       at 1 MHz is 180 to 186 nV/rtHz against the 45 nV/rtHz budget, from the bias block's VREF (rails
+       deck's .noise, run outside the sign-off), and phase_noise holds 1.6 dB of margin at tt
    * - R7
      - LDO overshoot at enable takes Q1 past breakdown
      - blocking
