@@ -218,8 +218,10 @@ class Runner:
         folder = self.base / name
         folder.mkdir(parents=True, exist_ok=True)
         lines = (trim.ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-        assignments = [f".param {' '.join(f'{key}={value:.9g}' for key, value in params.items())}"] if params else []
-        (folder / f"{bench}.sp").write_text("\n".join([lines[0], *assignments, *lines[1:]]) + "\n")
+        head = [lines[0]]
+        if params:
+            head.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items()))
+        (folder / f"{bench}.sp").write_text("\n".join(head + lines[1:]) + "\n")
         trim.simulate(bench, folder, self.code, decks=folder)
         return folder
 

@@ -55,7 +55,7 @@ def startup(folder):
         print(f"note: no settled tone at the output ({err})")
         figures["osc_ok"] = 0
         return figures
-    # the envelope in periods of the resonance, which a start-up that has not settled still defines
+    # the envelope in periods of the resonance (fres_hz), not of the measured tone
     ends, env = measure.envelope(time, vout, meta["fres_hz"])
     final = float(np.median(env[ends >= start]))
     settled = np.all(np.abs(20 * np.log10(env[ends >= start] / final)) <= 0.1)

@@ -8,8 +8,8 @@ xres line resonator
 .options method=trap klu
 
 * One transient from power-up: the rail ramps to 2.7 V over 10 ns, EN follows at 30 ns and the burst
-* (benches/burst.inc) starts the resonator at 60 ns; the 2.7 V point is measured 150 ns after the burst:
-* 90 ns after it, as in the osc bench, the frequency was still falling at slow_hot (doc/failures.md,
+* (benches/burst.inc) starts the resonator at 60 ns; the 2.7 V point is measured from 155 ns after the
+* burst: at slow_cold the frequency still rose by 0.3 MHz from 90 to 170 ns after it (doc/failures.md,
 * Benches). Each later rail is reached by a 2 ns ramp and held 120 ns, of which the last 40 ns are
 * measured. After a step the frequency dips and recovers with a time constant near 17 ns
 * (fast_cold): with 40 ns of settling the 3.0 V window still read 0.2 MHz low, and the slope from

@@ -98,7 +98,7 @@ VB sources, that was not kept in the project; every other figure comes from a be
   2.1 mV against VSS. Fix: each step is held 120 ns and its last 40 ns are measured (the run ends at 555 ns).
 - **The stepped pushing run measured its 2.7 V point before the start had settled** (supply_pushing, the
   second recorded attempt). The row read 1.59 and 1.38 MHz/V at slow_cold and slow_hot, all of it between
-  2.7 and 3.0 V, while the model's small-signal sum of the rails at 2.7 V was -0.28 MHz/V (model at
+  2.7 and 3.0 V, while the model's small-signal sum of the rails at 2.7 V was -0.27 MHz/V (model at
   slow_hot: VCC and VB follow VDD by 0.021 and 0.011 at 1 kHz, VCAS by 0.59) and a DC sweep of the rails'
   deck at slow_hot moved VCC by only 2.7 mV from 2.7 to 3.0 V. The frequency in 20 ns slices of a slow_cold run with a
   longer first hold still rose after the burst: 5984.50 MHz at 150 ns, 5984.62 at 190 ns and 5984.81 at
