@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,12 +19,13 @@ SPUR_OFFSET_HZ = 1e6
 NOISE_OFFSETS_HZ = {"pn_10k_dbc": 1e4, "pn_1m_dbc": 1e6}
 DRIVE_OHM = 100.0                   # model_drive's source resistance
 DRIVES_V = (0.05, 0.15, 0.3, 0.45, 0.6, 0.8, 1.1)
-DRIVE_WINDOW_S = 5e-9               # the last 5 ns of each drive run (saved from 6 ns)
+DRIVE_WINDOW_S = 5e-9               # the last 5 ns of each drive run (saved from 12 ns)
+DRIVE_WORKERS = 2                   # drive runs at once, one ngspice thread each
 RAILS = ("vcc_v", "vb_v", "vbuf_v", "vcas_v", "vdd_v")
 STEPS_V = {"vcc_v": 0.05, "vb_v": 0.01, "vbuf_v": 0.02, "vcas_v": 0.05, "vdd_v": 0.1}
 PULL_LOADS_OHM = (25.0, 100.0)      # VSWR 2 at the output, both phases on the real axis
-PUSH_WINDOWS_S = ((110e-9, 140e-9), (200e-9, 230e-9), (290e-9, 320e-9))
-PUSH_STEPS_S = {"vcc_at": 140e-9, "vb_at": 230e-9}
+PUSH_WINDOWS_S = ((150e-9, 170e-9), (230e-9, 250e-9))
+PUSH_STEP_AT_S = 170e-9
 
 
 # BALANCE EQUATIONS (Kurokawa)
@@ -225,6 +227,11 @@ class Runner:
         trim.simulate(bench, folder, self.code, decks=folder)
         return folder
 
+    def run_all(self, bench, jobs):
+        """Run folders of (name, params) jobs, DRIVE_WORKERS at a time, in the jobs' order."""
+        with ThreadPoolExecutor(DRIVE_WORKERS) as pool:
+            return list(pool.map(lambda job: self.run(bench, *job), jobs))
+
 
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
@@ -243,6 +250,13 @@ def main(argv=None):
     point = {name: rails[name] for name in RAILS}
     quiet = dict(point, vcc_step=0, vb_step=0, vcc_at=1, vb_at=1, drive_v=0, load_ohm=50)
 
+    # transistors: the core on its resonator as VCC or VB steps, beside the drive runs
+    push_pool = ThreadPoolExecutor(2)
+    push_runs = {}
+    for name in ("vcc", "vb"):
+        params = dict(quiet, **{f"{name}_step": STEPS_V[f"{name}_v"], f"{name}_at": PUSH_STEP_AT_S})
+        push_runs[f"{name}_v"] = push_pool.submit(runner.run, "model_push", f"model_push_{name}", params)
+
     # the core: small-signal one-ports and noise, then the describing function
     core_dir = runner.run("model_core", "model_core", quiet)
     freq, (z_small,) = read_complex(core_dir / "port.txt", 1)
@@ -251,24 +265,23 @@ def main(argv=None):
         raise measure.WaveformError("model_res and model_core swept different frequencies")
     f0 = read_values(core_dir / "meta.txt")["fres_hz"]
     slope = np.polyfit(freq - f0, z_small, 1)[0]
-    amplitudes, impedances = [], []
-    for k, drive in enumerate(DRIVES_V):
-        a, z = drive_point(runner.run("model_drive", f"model_drive_{k}", dict(quiet, drive_v=drive)), f0)
-        amplitudes.append(a)
-        impedances.append(z)
+    jobs = [(f"model_drive_{k}", dict(quiet, drive_v=drive)) for k, drive in enumerate(DRIVES_V)]
+    amplitudes, impedances = zip(*(drive_point(folder, f0) for folder in runner.run_all("model_drive", jobs)))
     oscillator = Oscillator(np.array(amplitudes), np.array(impedances), f0, complex(slope), freq, z_res)
     amplitude, fosc = oscillator.balance()
     drive0 = float(np.interp(amplitude, oscillator.amplitude_a, np.array(DRIVES_V)[np.argsort(amplitudes)]))
 
     # dZ_dev/dV of each rail at the balance amplitude, central differences
-    pushing, am = {}, {}
+    jobs = []
     for name in RAILS:
-        sides = []
         for sign, tag in ((1, "up"), (-1, "down")):
             params = dict(quiet, drive_v=drive0)
             params[name] += sign * STEPS_V[name]
-            a, z = drive_point(runner.run("model_drive", f"model_{name}_{tag}", params), f0)
-            sides.append(z + oscillator.dz_dev_da(amplitude) * (amplitude - a))
+            jobs.append((f"model_{name}_{tag}", params))
+    points = [drive_point(folder, f0) for folder in runner.run_all("model_drive", jobs)]
+    pushing, am = {}, {}
+    for index, name in enumerate(RAILS):
+        sides = [z + oscillator.dz_dev_da(amplitude) * (amplitude - a) for a, z in points[2 * index:2 * index + 2]]
         dz_dv = (sides[0] - sides[1]) / (2 * STEPS_V[name])
         am[name], pushing[name] = oscillator.sensitivity(amplitude, fosc, dz_dv)
 
@@ -280,13 +293,13 @@ def main(argv=None):
         dz = complex(np.interp(f0, freq, z_load.real - z_small.real), np.interp(f0, freq, z_load.imag - z_small.imag))
         pulls.append(oscillator.sensitivity(amplitude, fosc, dz)[1] / fosc * 1e6)
 
-    # transistors: the core on its resonator as VCC, then VB, step up
-    params = dict(quiet, vcc_step=STEPS_V["vcc_v"], vb_step=STEPS_V["vb_v"], **PUSH_STEPS_S)
-    folder = runner.run("model_push", "model_push", params)
-    time, vout = measure.load_wrdata(folder / "push.txt", count=1)
-    before, between, after = (measure.frequency(time, vout, *window) for window in PUSH_WINDOWS_S)
-    measured = {"vcc_v": (between - before) / (2 * STEPS_V["vcc_v"]),
-                "vb_v": (after - between) / (2 * STEPS_V["vb_v"])}
+    measured, centre = {}, {}
+    for name, run in push_runs.items():
+        time, vout = measure.load_wrdata(run.result() / "push.txt", count=1)
+        low, high = (measure.frequency(time, vout, *window) for window in PUSH_WINDOWS_S)
+        measured[name] = (high - low) / (2 * STEPS_V[name])
+        centre[name] = (low + high) / 2
+    push_pool.shutdown()
 
     # spur and static pushing from the 3.3 V rail
     deviation = sum(pushing[n] * at(ac_freq, transfer[n], SPUR_OFFSET_HZ) for n in RAILS) * RIPPLE_V
@@ -326,7 +339,7 @@ def main(argv=None):
         "rejection_1m_db": 20 * np.log10(abs(at(ac_freq, transfer["vcc_v"], SPUR_OFFSET_HZ))),
         "pulling_ppm": max(pulls, key=abs),
         "offset_model_ppm": (fosc - f0) / f0 * 1e6,
-        "offset_tran_ppm": (before - f0) / f0 * 1e6,
+        "offset_tran_ppm": (centre["vcc_v"] - f0) / f0 * 1e6,
         "amplitude_ma": amplitude * 1e3,
         "noise_factor": noise_factor,
         "loaded_q": q_loaded,

@@ -1,4 +1,4 @@
-AreaCoreOscillator model check: the core's frequency on the resonator as VCC, then VB, step
+AreaCoreOscillator model check: the core's frequency on the resonator as one rail steps
 .param detune=1 with_dr=1 noise=0
 .include $ROOT/benches/core_cell.inc
 .include $ROOT/benches/resonator.inc
@@ -8,14 +8,14 @@ AreaCoreOscillator model check: the core's frequency on the resonator as VCC, th
 .csparam fres={fres}
 xres line resonator
 
-* Burst at 5 ns; VCC steps at 140 ns and VB at 230 ns (core_cell.inc). The first window (110 to 140 ns)
-* starts 105 ns after the burst: at slow_hot the frequency was still falling 90 ns after it. The others
-* (200 to 230 and 290 to 320 ns) follow 60 ns of settling, six time constants of the frequency's
-* recovery after a rail step there.
+* Burst at 5 ns; one rail steps at 170 ns (core_cell.inc) while the other holds its value, in two runs,
+* because VB 10 mV low moved the core's dZ/dVCC by 20% at fast_cold. The first window (150 to 170 ns)
+* starts after the burst's slow tail: at fast_cold the frequency fell 0.02 MHz from 110 to 140 ns and
+* read 0.0006 MHz above its settled value there. The second (230 to 250 ns) follows 60 ns of settling.
 
 .control
 set num_threads=1
-tran 1p 320n 105n 1p
+tran 1p 250n 145n 1p
 wrdata push.txt v(load)
 .endc
 .end

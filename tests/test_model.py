@@ -1,7 +1,9 @@
+import time
+
 import numpy as np
 import pytest
 
-from aco import measure, model
+from aco import measure, model, trim
 
 F0 = 6e9
 L_LOOP = 1e-6                       # series resonator: X = 2 L (w - w0) near w0
@@ -161,3 +163,28 @@ def test_drive_point_of_a_garbled_run_fails(tmp_path):
     (tmp_path / "drive.txt").write_text("0 0 0\n1e-12 x 0\n")
     with pytest.raises(measure.WaveformError):
         model.drive_point(tmp_path, F0)
+
+
+# RUNS
+
+def test_run_all_keeps_the_jobs_order(tmp_path, monkeypatch):
+    def simulate(bench, folder, code, decks):
+        # the first job finishes last
+        time.sleep(0.2 if folder.name == "first" else 0.0)
+        (folder / "done.txt").write_text(folder.name)
+
+    monkeypatch.setattr(model.trim, "simulate", simulate)
+    jobs = [("first", {"drive_v": 0.1}), ("second", {"drive_v": 0.2}), ("third", {})]
+    folders = model.Runner(tmp_path, 1).run_all("model_drive", jobs)
+    assert [folder.name for folder in folders] == ["first", "second", "third"]
+    assert ".param drive_v=0.2" in (tmp_path / "second" / "model_drive.sp").read_text()
+
+
+def test_run_all_fails_with_a_failed_run(tmp_path, monkeypatch):
+    def simulate(bench, folder, code, decks):
+        if folder.name == "second":
+            raise trim.SimulationError("model_drive failed")
+
+    monkeypatch.setattr(model.trim, "simulate", simulate)
+    with pytest.raises(trim.SimulationError):
+        model.Runner(tmp_path, 1).run_all("model_drive", [("first", {}), ("second", {})])

@@ -71,7 +71,7 @@ Run the tests and the whole sign-off, as CI does:
 `make check` runs pytest, builds the netlists from the schematics with xschem and the three layouts with
 KLayout, and runs `signoff run` on signoff/aco_core.toml, aco_bias.toml and aco_buf.toml (each drawn block:
 DRC, LVS, extraction and its own row; the core's planted layout fault) and on signoff/aco.toml (the whole
-macro, the model and the planted LDO fault); CI (`.ci/run`) installs what these use and calls `make check`.
+macro, the model and the two planted schematic faults); CI (`.ci/run`) installs what these use and calls `make check`.
 `make crossings` runs each block's shortest bench at the three crossing corners, outside CI. `signoff` is a
 tool this project needs and does not contain (it is installed on the machine, `signoff help`); only its last
 line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in

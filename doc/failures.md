@@ -265,14 +265,27 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
   model_res (the resonator alone with a 1 Gohm DC path), and model_core holds the core alone, whose operating
   point Newton then finds with gmin stepping at slow_hot (model at slow_hot: spur -48.7 dBc, phase noise
   -121.95 dBc/Hz at 1 MHz, VCC pushing 3.04 MHz/V against 2.94 from transistors, 3.4%).
-- **The model's core pushing disagrees with the transistors at tt and fast_cold** (model_agreement, first
-  recorded attempt: analysis). The model gives 3.34 and 2.76 MHz/V on VCC against 2.52 and 1.81 MHz/V from
+- **The model's core pushing disagreed with the transistors at tt and fast_cold** (model_agreement). The
+  sign-off run of 9adbe3c gave 3.34 and 2.76 MHz/V on VCC from the model against 2.52 and 1.81 MHz/V from
   the transistor run (32.6% and 52.4%), and on VB -8.20 and -8.12 against -4.97 and -4.74 MHz/V, while
-  slow_hot agrees on VCC (3.04 against 2.94 MHz/V, 3.4%) but not on VB (-4.47 against -2.33). Two causes
-  were checked and ruled out. Self-heating: the kit's npn13G2 (VBIC, selft 1) at Nx = 2 has rth 6.1 K/mW
-  and cth 0.83 pJ/K, a thermal time constant of 5 ns, so the drive runs' window (7 to 12 ns) holds most
-  of it. An unsettled transistor window: in 10 ns slices of model_push at tt the frequency after the VCC
-  step recovers with a time constant near 12 ns and moves by 0.003 MHz across the 200 to 230 ns window,
-  for a 0.255 MHz step. Not yet checked: the drive runs' 100 ohm source sets the harmonics' termination,
-  which differs from the line's, and the core's AM-PM (the reactance rises 11 ohm from small signal to the
-  balance) enters every pushing factor through dZ_dev/dA.
+  slow_hot agreed on VCC (3.04 against 2.94 MHz/V, 3.4%) but not on VB (-4.47 against -2.33). Three
+  attempts are recorded.
+  - Attempt 1 (analysis). Self-heating was ruled out: the kit's npn13G2 (VBIC, selft 1) at Nx = 2 has rth
+    6.1 K/mW and cth 0.83 pJ/K, a thermal time constant of 5 ns. An unsettled window after the VCC step was
+    ruled out at tt: in 10 ns slices of model_push the frequency recovers with a time constant near 12 ns
+    and moves by 0.003 MHz across the window, for a 0.255 MHz step.
+  - Attempt 2 (the drive's DC block). A copy of model_push at tt that saves the line's voltage and the
+    resonator's current gave the core's impedance in the oscillator within 1 ohm of the describing
+    function, but the line's DC sat 18 mV lower than in the drive runs: the 100 pF block held the base at
+    its small-signal operating point, while on the resonator the base self-biases through RB. Fix: a 2 pF
+    block, which the base's DC follows within 10 ns, and 18 ns drive runs. The model at tt then gave
+    2.98 MHz/V (18.2%), and drive runs at fast_cold 2.66 MHz/V against 1.81 (all outside the sign-off).
+  - Attempt 3 (the transistor run). Its first window started on the start burst's slow tail (at
+    fast_cold the frequency fell 0.02 MHz from 110 to 140 ns, and held within 0.003 MHz from 150 ns), and
+    VB sat 10 mV below its value while VCC stepped. Drive runs at fast_cold with VB 10 mV low gave the
+    core's dZ/dVCC at fixed amplitude as -3.99-7.73j ohm/V, against -5.19-9.28j at VB's value, and at the
+    transistor run's own amplitude, frequency and rails they matched the oscillator's impedance within
+    0.03 ohm. Fix: two transistor runs, each stepping one rail about its value with the other at its own,
+    measured from 150 ns. They gave 2.33 and 2.98 MHz/V on VCC and -6.76 and -2.72 MHz/V on VB at
+    fast_cold and slow_hot (the two runs alone, outside the sign-off), against the model's 2.66 and 2.93
+    MHz/V on VCC from the new drive runs.
