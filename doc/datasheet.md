@@ -8,7 +8,7 @@ and a cascode buffer drives 50 ohm.
 
 Every figure below names its source: **extracted** (transistor benches on the drawn and extracted core and
 buffer, with the bias block and the LDO as schematics), **model** (aco/model.py on block simulations of the same corner)
-or **estimate**. They come from the sign-off run of `.ci/run` on a clean clone of commit 9adbe3c on 2026-12-23.
+or **estimate**. They come from the sign-off run of `.ci/run` on a clean clone of commit d8469e2 on 2026-12-24.
 
 ## Block diagram
 
@@ -77,10 +77,10 @@ typical column is tt; min and max are taken over all four.
 | core VCE peak | 1.25 | 1.43 | 1.44 | V | extracted, osc | |
 | core current | 5.33 | 7.99 | 7.99 | mA | extracted, osc | |
 | VCC | 1.59 | 1.79 | 1.88 | V | extracted, osc | |
-| spur, 10 mV at 1 MHz on VDD | -55.3 | -53.7 | -48.7 | dBc | model | at most -40 |
-| phase noise at 1 MHz | -125.1 | -121.6 | -121.6 | dBc/Hz | model, estimate | at most -120 |
-| phase noise at 10 kHz | -84.3 | -77.8 | -77.8 | dBc/Hz | model, estimate | stretch: -100 (not met) |
-| core pushing on VCC, model against transistors | 3.4 | 32.6 | 52.4 | % | model | at most 20 (not met at tt and fast_cold) |
+| spur, 10 mV at 1 MHz on VDD | -55.7 | -54.8 | -48.2 | dBc | model | at most -40 |
+| phase noise at 1 MHz | -125.2 | -123.0 | -122.2 | dBc/Hz | model, estimate | at most -120 |
+| phase noise at 10 kHz | -84.4 | -79.1 | -78.4 | dBc/Hz | model, estimate | stretch: -100 (not met) |
+| core pushing on VCC, model against transistors | 1.4 | 7.5 | 14.9 | % | model | at most 20 |
 | rejection from VDD to VCC at 1 MHz | -19.6 | -19.1 | -6.5 | dB | ldo_loop | |
 | the LDO's own share of it (VREF's part taken out) | -69.0 | -65.5 | -48.3 | dB | ldo_loop | |
 | LDO phase margin | 80.1 | 82.8 | 84.8 | deg | ldo_loop | at least 45 |
@@ -111,11 +111,14 @@ Microwave Bipolar Devices" (sections IV and V) in these ways:
   rails deck at tt, run outside the sign-off), while VREF follows VDD by 0.24 at slow_hot. The bias block's
   PTAT resistor (R1), the helper mirror's PB and its degeneration RSB give most of the rail's 180 to 186 nV/rtHz
   at 1 MHz (.noise of the rails deck at tt and slow_hot, run outside the sign-off; by device at slow_hot), four times the architecture's 45 nV/rtHz, and
-  the bias line's noise comes from the same devices. At 1 MHz the bias line's term leads at tt (-123.4 of
-  -121.6 dBc/Hz, VCC -127.4, Leeson -133.2; model at tt), and at 10 kHz the two terms are each near
-  -81 dBc/Hz. The model adds the rail's and the bias line's terms as powers, although they come from the
+  the bias line's noise comes from the same devices. At 1 MHz the bias line's term leads at tt (-125.1 of
+  -123.0 dBc/Hz, VCC -128.4, Leeson -133.3; model at tt), and at 10 kHz the two terms are each near
+  -82.5 dBc/Hz. The bias loop's bandwidth sets both the noise and the ripple there: with its Miller
+  capacitor a hundred times larger (the planted bias fault, its copy in the same sign-off run), the model at
+  tt gave -130.7 dBc/Hz at 1 MHz but a spur of -35.0 dBc. The model adds the rail's and the bias line's terms as powers, although they come from the
   same devices and their frequency effects partly cancel, as the ripple's do (K_vcc T_vcc + K_vb T_vb at
-  1 MHz is +0.02-0.22j MHz/V at tt against 0.37 and 0.58 MHz/V apart); the estimate is pessimistic there.
+  1 MHz is +0.02-0.22j MHz/V at tt against 0.37 and 0.58 MHz/V apart, with the model's pushing of the run
+  of 9adbe3c); the estimate is pessimistic there.
 - **Leeson floor.** The paper gives measured and harmonic-balance figures. The model adds Leeson's floor with the
   noise factor taken as the device's noise measure at the line (its open-circuit noise voltage over
   4kT|R_dev|) and the loop's carrier power from the describing function.
@@ -141,6 +144,5 @@ The curves come from doc/plot_datasheet.py and doc/plot_layout.py run on the sam
 The oscillator starts at every corner but settles 1650 to 2660 ppm below the resonance, so the function
 rows are not met. The model shows the cause: from small signal to full amplitude the core's reactance at the
 line rises by about 11 ohm (its reflection phase turns by about 65 degrees), and the balance lands on the
-resonance's skirt. Start-up (224 to 280 ns), the model's agreement at tt and fast_cold and the stretch rows are not met
-either. signoff/pending holds each with its analysis, and
+resonance's skirt. Start-up (224 to 280 ns) and the stretch rows are not met either. signoff/pending holds each with its analysis, and
 doc/failures.md the attempts.

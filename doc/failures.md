@@ -265,6 +265,12 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
   model_res (the resonator alone with a 1 Gohm DC path), and model_core holds the core alone, whose operating
   point Newton then finds with gmin stepping at slow_hot (model at slow_hot: spur -48.7 dBc, phase noise
   -121.95 dBc/Hz at 1 MHz, VCC pushing 3.04 MHz/V against 2.94 from transistors, 3.4%).
+- **The planted bias fault crashed the model at fast_cold.** With the bias block's Miller capacitor a
+  hundred times too large (tests/faults/bias_miller_typo.patch), the sign-off run of d8469e2 gave spurs of
+  -35.0, -33.7 and -41.6 dBc at tt, slow_cold and slow_hot, but model_rails' settling pass failed at
+  fast_cold (transient op failed, timestep too small), so signoff counted no catch and the run failed. Its
+  four model runs also took 17 minutes of a 123-minute run. Not fixed: the entry runs with --release, and
+  the miss is in signoff/pending (fault_bias_miller_typo).
 - **The model's core pushing disagreed with the transistors at tt and fast_cold** (model_agreement). The
   sign-off run of 9adbe3c gave 3.34 and 2.76 MHz/V on VCC from the model against 2.52 and 1.81 MHz/V from
   the transistor run (32.6% and 52.4%), and on VB -8.20 and -8.12 against -4.97 and -4.74 MHz/V, while
@@ -288,4 +294,5 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
     0.03 ohm. Fix: two transistor runs, each stepping one rail about its value with the other at its own,
     measured from 150 ns. They gave 2.33 and 2.98 MHz/V on VCC and -6.76 and -2.72 MHz/V on VB at
     fast_cold and slow_hot (the two runs alone, outside the sign-off), against the model's 2.66 and 2.93
-    MHz/V on VCC from the new drive runs.
+    MHz/V on VCC from the new drive runs. In the sign-off run of d8469e2 the agreement was 7.5, 1.8, 1.4 and 14.9% at
+    tt, slow_cold, slow_hot and fast_cold, and the row is met.
