@@ -11,7 +11,8 @@ xres line resonator
 * Burst at 5 ns; one rail steps at 170 ns (core_cell.inc) while the other holds its value, in two runs,
 * because VB 10 mV low moved the core's dZ/dVCC by 20% at fast_cold. The first window (150 to 170 ns)
 * starts after the burst's slow tail: at fast_cold the frequency fell 0.02 MHz from 110 to 140 ns and
-* read 0.0006 MHz above its settled value there. The second (230 to 250 ns) follows 60 ns of settling.
+* read 0.0006 MHz above its settled value in that window. The second (230 to 250 ns) follows 60 ns of
+* settling.
 
 .control
 set num_threads=1
