@@ -9,7 +9,7 @@ from pathlib import Path
 from aco import measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
-CODES = range(4)
+CODES = range(8)
 WHOLE_MACRO = ("core_port", "startup", "osc", "pushing", "detuned", "no_resonator")
 
 

@@ -35,10 +35,11 @@ biinj vssp vbs i = {ki*ai}*tones(time)
 
 xbias vddp vssp en iref vb vbuf vcas vref ibl vbs aco_bias
 xldo vddp vssp en vref ibl vcc vcc aco_ldo
-xcore res c vcc vb vsscp t0 t1 aco_core
+xcore res c vcc vb vsscp t0 t1 t2 aco_core
 * trim code 1 strapped
 rt0 vddp t0 1k
 rt1 t1 0 1k
+rt2 t2 0 1k
 xbuf vddp vssp c vbuf vcas out aco_buf
 xcpres res vsscp cparasitic C=50f
 xcpout out vssp cparasitic C=50f

@@ -17,12 +17,13 @@ ciref iref 0 1p
 vbias vddp vddb 0
 xbias vddb 0 en iref vb vbuf vcas vref ibl vb aco_bias
 xldo vddp 0 en vref ibl vcc vcc aco_ldo
-xcore resp c vcc vb vsscc t0 t1 aco_core
+xcore resp c vcc vb vsscc t0 t1 t2 aco_core
 * ammeter in the core's own ground
 vsc vsscc 0 0
 * trim code 1 strapped
 rt0 vddb t0 1k
 rt1 t1 0 1k
+rt2 t2 0 1k
 cpad resp 0 50f
 xbuf vddp 0 c vbuf vcas outp aco_buf
 rload outp 0 50

@@ -10,14 +10,15 @@
 .param tsn=20p tns=5p kb=1.380649e-23
 * with the noise off, one sample a second: no sample breakpoints in the run
 .param tsrc={noise > 0.5 ? tsn : 1}
-.param trim0={trim_code - 2*floor(trim_code/2)} trim1={floor(trim_code/2)}
+.param trim0={trim_code - 2*floor(trim_code/2)} trim1={floor(trim_code/2) - 2*floor(trim_code/4)} trim2={floor(trim_code/4)}
 .csparam fres={fres}
 .csparam fdr={fres*detune}
 .csparam trim0={trim0}
 .csparam trim1={trim1}
+.csparam trim2={trim2}
 
 * MACRO
-xdut vddp vssp vsscp enp irefp resp outp t0p t1p aco_top
+xdut vddp vssp vsscp enp irefp resp outp t0p t1p t2p aco_top
 
 * SUPPLY, GROUNDS AND REFERENCE
 rsup vsup vsup1 0.1
@@ -34,11 +35,17 @@ ciref irefp 0 1p
 ren ven enp 50
 cen enp 0 0.5p
 
-* TRIM STRAPS: each pin strapped to the rail or to ground through 1 kohm
-rt0h vsup1 t0p {1k + (1 - trim0)*1g}
-rt0l t0p 0 {1k + trim0*1g}
-rt1h vsup1 t1p {1k + (1 - trim1)*1g}
-rt1l t1p 0 {1k + trim1*1g}
+* TRIM STRAPS: each pin strapped to the rail or to ground through 1 kohm; the ammeters let the
+* benches take the pins' divider currents off the core's ground current
+rt0h vsup1 t0s {1k + (1 - trim0)*1g}
+rt0l t0s 0 {1k + trim0*1g}
+vt0 t0s t0p 0
+rt1h vsup1 t1s {1k + (1 - trim1)*1g}
+rt1l t1s 0 {1k + trim1*1g}
+vt1 t1s t1p 0
+rt2h vsup1 t2s {1k + (1 - trim2)*1g}
+rt2l t2s 0 {1k + trim2*1g}
+vt2 t2s t2p 0
 
 * BASE WIRES AND PRINTED LINE
 lbase resp mid {lbase*bondwire}

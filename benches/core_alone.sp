@@ -14,8 +14,9 @@ rvb vbs vb 200
 vtrim tsup 0 dc {vdd}
 rt0 tsup t0 1k
 rt1 t1 0 1k
+rt2 t2 0 1k
 
-xdut b c vcc vb vssc t0 t1 aco_core
+xdut b c vcc vb vssc t0 t1 t2 aco_core
 lvssc vssc 0 {lvssc*bondwire}
 * RES pad with its ground shield
 cpad b vssc 50f

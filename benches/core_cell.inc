@@ -4,10 +4,10 @@
 * board.inc; the including deck hangs its drive, port or resonator on node line.
 .include $ROOT/benches/wires.inc
 .param fres=6e9
-.param trim0={trim_code - 2*floor(trim_code/2)} trim1={floor(trim_code/2)}
+.param trim0={trim_code - 2*floor(trim_code/2)} trim1={floor(trim_code/2) - 2*floor(trim_code/4)} trim2={floor(trim_code/4)}
 
 * CORE AND BUFFER
-xcore resp c vcc vb vsscp t0p t1p aco_core
+xcore resp c vcc vb vsscp t0p t1p t2p aco_core
 xbuf vddp vssp c vbuf vcas outp aco_buf
 * the top level's pad and rail loads (spice/aco_top.spice)
 cpres resp vsscp 50f
@@ -32,6 +32,8 @@ rt0h vsup1 t0p {1k + (1 - trim0)*1g}
 rt0l t0p 0 {1k + trim0*1g}
 rt1h vsup1 t1p {1k + (1 - trim1)*1g}
 rt1l t1p 0 {1k + trim1*1g}
+rt2h vsup1 t2p {1k + (1 - trim2)*1g}
+rt2l t2p 0 {1k + trim2*1g}
 
 * BASE WIRES, PRINTED LINE AND LOAD
 lbase resp mid {lbase*bondwire}

@@ -13,11 +13,11 @@ ven ven 0 pwl(0 0 30n 0 30.1n {vdd})
 set num_threads=1
 save v(load) v(loadn)
 * the core's emitter current returns through its own ground wires; the trim straps' divider currents are taken off
-save i(lvssc) v(t0p) v(t1p) v(vsup1)
+save i(lvssc) i(vt0) i(vt1) i(vt2)
 * a 2 ps step resolves any tone up to 25 GHz; only the level is judged here
 tran 2p 300n 0 2p
 let vout = v(load) - v(loadn)
-let ic_core = i(lvssc) - (v(vsup1) - v(t0p))/(1k + (1 - trim0)*1g) + v(t0p)/(1k + trim0*1g) - (v(vsup1) - v(t1p))/(1k + (1 - trim1)*1g) + v(t1p)/(1k + trim1*1g)
+let ic_core = i(lvssc) - i(vt0) - i(vt1) - i(vt2)
 wrdata no_resonator.txt vout ic_core
 echo "fres_hz = $&fres" > meta.txt
 .endc

@@ -21,7 +21,7 @@ save v(load) v(loadn) v(vsup1) v(vsup) v(irefp) v(vsscp) v(vssp)
 + v(xdut.xbuf.xc) v(xdut.xbuf.e)
 + v(xdut.xbias.cr) v(xdut.xbias.er) v(xdut.xbias.cc) v(xdut.xbias.ec) v(xdut.xbias.cr2) v(xdut.xbias.er2)
 * the core's emitter current returns through its own ground wires; the trim straps' divider currents are taken off
-save i(lvssc) v(t0p) v(t1p) v(vsup1) v(xdut.vb) v(resp)
+save i(lvssc) i(vt0) i(vt1) i(vt2) v(xdut.vb) v(resp)
 * settled 90 ns after the burst, as before: window 155 to 195 ns
 tran 1p 195n 150n 1p
 let vout = v(load) - v(loadn)
@@ -33,7 +33,7 @@ let vce_copy = v(xdut.xbias.cc) - v(xdut.xbias.ec)
 let vce_refbuf = v(xdut.xbias.cr2) - v(xdut.xbias.er2)
 * base current from the drop across RB (2 kohm nominal)
 let ib_core = (v(xdut.vb) - v(resp))/2k
-let ic_core = i(lvssc) - (v(vsup1) - v(t0p))/(1k + (1 - trim0)*1g) + v(t0p)/(1k + trim0*1g) - (v(vsup1) - v(t1p))/(1k + (1 - trim1)*1g) + v(t1p)/(1k + trim1*1g)
+let ic_core = i(lvssc) - i(vt0) - i(vt1) - i(vt2)
 let vcc_core = v(xdut.vcc) - v(vsscp)
 let viref = v(irefp)
 wrdata osc.txt vout isup vce_core vce_buf vce_ref vce_copy vce_refbuf ib_core ic_core vcc_core viref

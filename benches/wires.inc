@@ -1,7 +1,7 @@
 * Bond wires of the package, each scaled by the corner parameter bondwire (tolerance +-20%).
-* The base has two wires in parallel: the shortest, so that its tolerance moves the device
-* reactance least; the printed series line on the board carries the rest of the inductance.
-.param lbase=0.6n lout=1n lvdd=1n lvss=0.3n lvssc=0.1n
+* The base has two short wires in parallel, 0.35 nH together: the wire's tolerance moves the
+* device reactance least; the printed series line on the board carries the rest of the inductance.
+.param lbase=0.35n lout=1n lvdd=1n lvss=0.3n lvssc=0.1n
 
 * APPLICATION VALUES (board, not toleranced by bondwire)
 * lprint: printed series line between the base wires and th1, a short high-impedance trace

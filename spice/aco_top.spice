@@ -1,11 +1,11 @@
 * AreaCoreOscillator macro: the four blocks and the pad loads
-* T0, T1: the core's reactance trim code, strapped on the board
-.subckt aco_top VDD VSS VSSC EN IREF RES OUT T0 T1
+* T0, T1, T2: the core's reactance trim code, strapped on the board
+.subckt aco_top VDD VSS VSSC EN IREF RES OUT T0 T1 T2
 * the mirror's bases (VBS) tie to VB here; bias_loop breaks the loop between them
 xbias VDD VSS EN IREF VB VBUF VCAS VREF IBL VB aco_bias
 * the LDO senses the rail at the core
 xldo VDD VSS EN VREF IBL VCC VCC aco_ldo
-xcore RES C VCC VB VSSC T0 T1 aco_core
+xcore RES C VCC VB VSSC T0 T1 T2 aco_core
 xbuf VDD VSS C VBUF VCAS OUT aco_buf
 
 * PAD AND ROUTE LOADS

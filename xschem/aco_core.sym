@@ -32,5 +32,8 @@ T {T0} 45 40 0 0 0.2 0.2 {}
 L 4 60 60 60 80 {}
 B 5 57.5 77.5 62.5 82.5 {name=T1 dir=in}
 T {T1} 65 40 0 0 0.2 0.2 {}
+L 4 70 60 70 80 {}
+B 5 67.5 77.5 72.5 82.5 {name=T2 dir=in}
+T {T2} 65 25 0 0 0.2 0.2 {}
 T {@symname} -40 -20 0 0 0.25 0.25 {}
 T {@name} 85 -80 0 0 0.2 0.2 {}
