@@ -6,7 +6,7 @@ CELLS := aco_core aco_bias aco_ldo aco_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists gds typical test signoff check crossings clean
+.PHONY: all netlists gds typical test signoff check crossings detuned plots clean
 
 all: netlists
 
@@ -63,3 +63,11 @@ crossings: netlists gds
 typical: netlists gds
 	signoff sim signoff/aco.toml startup --corner tt
 	signoff sim signoff/aco.toml osc --corner tt
+
+# the resonator 5% off at typical, outside CI (benches/detuned.toml)
+detuned: netlists gds
+	signoff sim benches/detuned.toml detuned --corner tt --out build/detuned
+
+# the datasheet's plots from the last whole sign-off run
+plots:
+	$(PYTHON) doc/plot_datasheet.py build/signoff/aco/spec

@@ -155,6 +155,39 @@ def settle_time(time, amplitude, final, tolerance_db=1.0, start=0.0):
     return time[first] - start
 
 
+def period_mean(time, value, f0):
+    """Mean over each whole period of f0, at the period's end time: a rail without its RF ripple."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    check(time, value)
+    edges = np.arange(time[0], time[-1], 1.0 / f0)
+    slot = np.searchsorted(edges, time, side="right") - 1
+    full = slot < edges.size - 1
+    if edges.size < 3:
+        raise WaveformError("too few periods for a mean")
+    weight = np.gradient(time)
+    total = np.bincount(slot[full], weights=(value * weight)[full], minlength=edges.size - 1)
+    span = np.bincount(slot[full], weights=weight[full], minlength=edges.size - 1)
+    if np.any(span <= 0):
+        raise WaveformError("a period holds no samples")
+    return edges[1:], total / span
+
+
+def band_entry(time, value, final, tolerance, start=0.0):
+    """Time after start from which value stays within final * (1 +- tolerance)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if final == 0 or not np.isfinite(final):
+        raise WaveformError("no final value")
+    after = time >= start
+    inside = np.abs(value - final) <= abs(final) * tolerance
+    if not after.any() or not inside[-1]:
+        raise WaveformError("value has not settled by the end of the run")
+    outside = np.nonzero(after & ~inside)[0]
+    first = np.nonzero(after)[0][0] if outside.size == 0 else outside[-1] + 1
+    return time[first] - start
+
+
 # PUSHING AND WORST CASES
 
 def pushing_slope(supply, freq):

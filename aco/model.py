@@ -11,14 +11,16 @@ import numpy as np
 from scipy import optimize
 from scipy.interpolate import PchipInterpolator
 
-from aco import measure, settle, trim
+from aco import measure, post, settle, trim
 
 K_BOLTZMANN = 1.380649e-23
 RIPPLE_V = 10e-3                    # on the 3.3 V rail
 SPUR_OFFSET_HZ = 1e6
 NOISE_OFFSETS_HZ = {"pn_10k_dbc": 1e4, "pn_1m_dbc": 1e6}
 DRIVE_OHM = 100.0                   # model_drive's source resistance
-DRIVES_V = (0.05, 0.15, 0.3, 0.45, 0.6, 0.8, 1.1)
+SEARCH_DRIVES_V = (0.05, 0.3, 0.6, 1.1)     # the trim search's describing function at a code
+MODEL_DRIVES_V = (0.15, 0.45, 0.8)         # added at the code picked
+SEARCH_MOST = 3                            # codes whose describing function the search takes
 DRIVE_WINDOW_S = 5e-9               # the last 5 ns of each drive run (saved from 12 ns)
 DRIVE_WORKERS = 2                   # drive runs at once, one ngspice thread each
 RAILS = ("vcc_v", "vb_v", "vbuf_v", "vcas_v", "vdd_v")
@@ -210,13 +212,43 @@ def drive_point(folder, f0):
     return abs(current), v_line / current
 
 
+def describing_function(runner, code, quiet, drives, f0):
+    jobs = [(f"model_drive_{code}_{drive:g}", dict(quiet, drive_v=drive)) for drive in drives]
+    return [drive_point(folder, f0) for folder in runner.run_all("model_drive", jobs, code)]
+
+
+def balance_figures(oscillator, z_small, z_res0):
+    """Balance of one code: amplitude, frequency, the turn of the G_dev angle and the loop phase at f0."""
+    amplitude, fosc = oscillator.balance()
+    z_balance = oscillator.device(amplitude, oscillator.f0_hz)
+    gamma_small, gamma_balance = post.reflection(z_small), post.reflection(z_balance)
+    return {"amplitude": amplitude, "fosc": fosc, "z_balance": z_balance,
+            "turn_deg": float(np.degrees(np.angle(gamma_balance / gamma_small))),
+            "loop_phase_deg": float(np.degrees(np.angle(gamma_balance * post.reflection(z_res0)))),
+            "offset_ppm": (fosc - oscillator.f0_hz) / oscillator.f0_hz * 1e6}
+
+
+def write_device_lines(path, drives, res_freq, z_res):
+    """The device lines of the codes searched and the resonator's balance line, 1/G_res(f), as G_dev."""
+    rows = []
+    for code, points in drives.items():
+        for amplitude, z in sorted(points):
+            gamma = post.reflection(z)
+            rows.append((code, amplitude, gamma.real, gamma.imag))
+    balance = 1 / post.reflection(z_res)
+    lines = ["# code amplitude_a gamma_re gamma_im; code -1: 1/G_res(f), the amplitude column in Hz"]
+    lines += [f"{code} {a:.6g} {re:.6g} {im:.6g}" for code, a, re, im in rows]
+    lines += [f"-1 {f:.9g} {g.real:.6g} {g.imag:.6g}" for f, g in zip(res_freq, balance)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 # RUNS
 
 class Runner:
-    def __init__(self, base, code):
+    def __init__(self, base, code=None):
         self.base, self.code = base, code
 
-    def run(self, bench, name, params):
+    def run(self, bench, name, params, code=None):
         folder = self.base / name
         folder.mkdir(parents=True, exist_ok=True)
         lines = (trim.ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
@@ -224,24 +256,24 @@ class Runner:
         if params:
             head.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items()))
         (folder / f"{bench}.sp").write_text("\n".join(head + lines[1:]) + "\n")
-        trim.simulate(bench, folder, self.code, decks=folder)
+        trim.simulate(bench, folder, self.code if code is None else code, decks=folder)
         return folder
 
-    def run_all(self, bench, jobs):
+    def run_all(self, bench, jobs, code=None):
         """Run folders of (name, params) jobs, DRIVE_WORKERS at a time, in the jobs' order."""
         with ThreadPoolExecutor(DRIVE_WORKERS) as pool:
-            return list(pool.map(lambda job: self.run(bench, *job), jobs))
+            return list(pool.map(lambda job: self.run(bench, *job, code=code), jobs))
 
 
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
     base = Path(os.environ["SIGNOFF_DIR"])
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    code, _ = trim.search(base)
-    runner = Runner(base, code)
+    runner = Runner(base)
+    table = trim.table_code(os.environ["SIGNOFF_CORNER"])
 
-    # rails of the whole macro: operating point, transfer from the 3.3 V rail, noise
-    rails_dir = settle.run(trim.ROOT / "benches" / "model_rails.sp", base, "model_rails", code)
+    # rails of the whole macro at the committed code: operating point, transfer from the 3.3 V rail, noise
+    rails_dir = settle.run(trim.ROOT / "benches" / "model_rails.sp", base, "model_rails", table)
     rails = read_values(rails_dir / "rails.txt")
     ac_freq, transfer = read_complex(rails_dir / "rails_ac.txt", len(RAILS))
     transfer = dict(zip(RAILS, transfer))
@@ -250,6 +282,47 @@ def main(argv=None):
     point = {name: rails[name] for name in RAILS}
     quiet = dict(point, vcc_step=0, vb_step=0, vcc_at=1, vb_at=1, drive_v=0, load_ohm=50)
 
+    # TRIM SEARCH: every code's one-port at the line, then the describing function of the codes
+    # that start and stay stable off resonance, picked by the balance criterion (aco/trim.py)
+    res_freq, (z_res,) = read_complex(runner.run("model_res", "model_res", {}, code=0) / "port.txt", 1)
+    with ThreadPoolExecutor(DRIVE_WORKERS) as pool:
+        folders = list(pool.map(lambda c: runner.run("model_port", f"model_port_{c}", quiet, code=c), trim.CODES))
+    f0 = read_values(folders[0] / "meta.txt")["fres_hz"]
+    z_res0 = at(res_freq, z_res, f0)
+    ports, small = {}, {}
+    for code, folder in zip(trim.CODES, folders):
+        freq, (z_port,) = read_complex(folder / "port.txt", 1)
+        ports[code] = post.start_and_stability(freq, z_port, f0, z_res0)
+        small[code] = (freq, z_port)
+    screened = sorted(trim.CODES, key=lambda c: (not (ports[c]["g_start"] >= trim.G_START_MIN
+                                                     and ports[c]["r_dev_worst_ohm"] >= trim.R_CROSSING_MIN),
+                                                 -ports[c]["g_start"]))[:SEARCH_MOST]
+    candidates, drives = {}, {}
+    for code in trim.CODES:
+        candidates[code] = {"g_start": ports[code]["g_start"], "r_crossing": ports[code]["r_dev_worst_ohm"],
+                            "turn_deg": float("nan"), "offset_ppm": None}
+        if code not in screened or ports[code]["g_start"] <= 1:
+            continue
+        drives[code] = describing_function(runner, code, quiet, SEARCH_DRIVES_V, f0)
+        freq, z_port = small[code]
+        near = np.abs(freq - f0) <= 0.01 * f0
+        slope = np.polyfit(freq[near] - f0, z_port[near], 1)[0]
+        amplitudes, impedances = zip(*drives[code])
+        searched = Oscillator(np.array(amplitudes), np.array(impedances), f0, complex(slope), res_freq, z_res)
+        try:
+            candidates[code].update(balance_figures(searched, at(freq, z_port, f0), z_res0))
+        except measure.WaveformError as err:
+            print(f"note: trim code {code}: {err}")
+    for code in trim.CODES:
+        c, p = candidates[code], ports[code]
+        balance = "no balance" if c["offset_ppm"] is None else \
+            f"balance {c['offset_ppm']:+.0f} ppm, turn {c['turn_deg']:+.1f} deg"
+        print(f"note: trim code {code}: Z_dev {p['r_dev_ohm']:.1f}{p['x_dev_ohm']:+.1f}j ohm, "
+              f"g_start {p['g_start']:.2f}, R at X=0 {p['r_dev_worst_ohm']:.1f} ohm, {balance}")
+    code = trim.choose(candidates)
+    runner.code = code
+    write_device_lines(base / "device_line.txt", drives, res_freq, z_res)
+
     # transistors: the core on its resonator as VCC or VB steps, beside the drive runs
     push_pool = ThreadPoolExecutor(2)
     push_runs = {}
@@ -257,19 +330,19 @@ def main(argv=None):
         params = dict(quiet, **{f"{name}_step": STEPS_V[f"{name}_v"], f"{name}_at": PUSH_STEP_AT_S})
         push_runs[f"{name}_v"] = push_pool.submit(runner.run, "model_push", f"model_push_{name}", params)
 
-    # the core: small-signal one-ports and noise, then the describing function
+    # the core at the code picked: small-signal one-port and noise, the describing function completed
     core_dir = runner.run("model_core", "model_core", quiet)
     freq, (z_small,) = read_complex(core_dir / "port.txt", 1)
-    res_freq, (z_res,) = read_complex(runner.run("model_res", "model_res", {}) / "port.txt", 1)
     if not np.allclose(res_freq, freq):
         raise measure.WaveformError("model_res and model_core swept different frequencies")
-    f0 = read_values(core_dir / "meta.txt")["fres_hz"]
     slope = np.polyfit(freq - f0, z_small, 1)[0]
-    jobs = [(f"model_drive_{k}", dict(quiet, drive_v=drive)) for k, drive in enumerate(DRIVES_V)]
-    amplitudes, impedances = zip(*(drive_point(folder, f0) for folder in runner.run_all("model_drive", jobs)))
+    points = drives[code] + describing_function(runner, code, quiet, MODEL_DRIVES_V, f0)
+    levels = np.array(SEARCH_DRIVES_V + MODEL_DRIVES_V)
+    amplitudes, impedances = zip(*points)
     oscillator = Oscillator(np.array(amplitudes), np.array(impedances), f0, complex(slope), freq, z_res)
-    amplitude, fosc = oscillator.balance()
-    drive0 = float(np.interp(amplitude, oscillator.amplitude_a, np.array(DRIVES_V)[np.argsort(amplitudes)]))
+    picked = balance_figures(oscillator, at(freq, z_small, f0), z_res0)
+    amplitude, fosc = picked["amplitude"], picked["fosc"]
+    drive0 = float(np.interp(amplitude, oscillator.amplitude_a, levels[np.argsort(amplitudes)]))
 
     # dZ_dev/dV of each rail at the balance amplitude, central differences
     jobs = []
@@ -310,7 +383,8 @@ def main(argv=None):
     core_freq, core_noise = read_spectrum(core_dir / "noise_core.txt")
     port_freq, port_noise = read_spectrum(core_dir / "noise_port.txt")
     r_small = float(np.interp(f0, freq, z_small.real))
-    noise_factor = float(np.interp(f0, port_freq, port_noise)) / (4 * K_BOLTZMANN * kelvin * abs(r_small))
+    # F = 1 + T_dev/T0: the loop's own loss as well as the device's noise measure
+    noise_factor = 1 + float(np.interp(f0, port_freq, port_noise)) / (4 * K_BOLTZMANN * kelvin * abs(r_small))
     power = 0.5 * amplitude ** 2 * abs(oscillator.device(amplitude, fosc).real)
     q_loaded = oscillator.loaded_q(fosc)
     sources = {"vcc": (pushing["vcc_v"], vcc_freq, vcc_noise), "vb": (pushing["vb_v"], vb_freq, vb_noise),
@@ -322,7 +396,13 @@ def main(argv=None):
     curves["total"] = [power_sum_db(*levels) for levels in zip(*curves.values())]
     header = "offset_hz " + " ".join(f"{name}_dbc" for name in curves)
     np.savetxt(base / "phase_noise.txt", np.column_stack([offsets, *curves.values()]), header=header, fmt="%.6g")
-    figures = {"trim_code": code}
+    z_balance = picked["z_balance"]
+    figures = {"trim_code": code, "trim_agrees": int(code == trim.table_code(os.environ["SIGNOFF_CORNER"])),
+               "g_start": ports[code]["g_start"], "r_dev_worst_ohm": ports[code]["r_dev_worst_ohm"],
+               "r_dev_worst_every_code_ohm": min(p["r_dev_worst_ohm"] for p in ports.values()),
+               "r_small_ohm": float(at(freq, z_small, f0).real), "x_small_ohm": float(at(freq, z_small, f0).imag),
+               "r_balance_ohm": z_balance.real, "x_balance_ohm": z_balance.imag,
+               "turn_deg": picked["turn_deg"], "loop_phase_balance_deg": picked["loop_phase_deg"]}
     for figure, offset in NOISE_OFFSETS_HZ.items():
         levels = {name: float(np.interp(np.log(offset), np.log(offsets), curve)) for name, curve in curves.items()}
         figures[figure] = levels["total"]

@@ -12,6 +12,7 @@ from aco import measure
 SETTLED_WINDOW = 20e-9  # settled window at the end of each run
 LOAD_OHM = 50.0
 LOADED_Q = 500.0  # the resonator on its line: Q0 1000, coupling 1
+RISE_BAND = 0.05  # rail and core current "up" within 5% of final
 
 
 def read_meta(folder):
@@ -43,12 +44,20 @@ def tone(time, vout, start, stop, fres):
 
 def startup(folder):
     meta = read_meta(folder)
-    time, vout, vce, vcc = measure.load_wrdata(folder / "startup.txt", count=3)
+    time, vout, vce, vcc, icore = measure.load_wrdata(folder / "startup.txt", count=4)
     stop = time[-1]
     start = stop - SETTLED_WINDOW
     enable = meta["enable_s"]
     after = time >= enable
     figures = {"vcc_peak_v": float(vcc[after].max()), "vce_peak_v": float(vce[after].max())}
+
+    # rail and core current, each period's mean so that the 6 GHz ripple is left out
+    for name, wave in (("vcc", vcc), ("icore", icore)):
+        ends, mean = measure.period_mean(time, wave, meta["fres_hz"])
+        final = float(np.mean(mean[ends >= start]))
+        figures[f"{name}_up_ns"] = measure.band_entry(ends, mean, final, RISE_BAND, start=enable) * 1e9
+        if name == "vcc":
+            figures["vcc_overshoot_v"] = float(mean[ends >= enable].max()) - final
     try:
         result = tone(time, vout, start, stop, meta["fres_hz"])
     except measure.WaveformError as err:
@@ -153,36 +162,27 @@ def reflection(z, reference=50.0):
     return (z - reference) / (z + reference)
 
 
-def core_port(folder):
-    """Device and resonator one-ports at the line: start gain at the resonance, R wherever X_dev crosses zero."""
-    meta = read_meta(folder)
-    path = folder / "port.txt"
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as err:
-        raise measure.WaveformError(f"{path}: unreadable ({err})") from err
-    if data.shape[1] != 8 or data.shape[0] < 16:
-        raise measure.WaveformError(f"{path}: expected frequency/value pairs of R and X, device and resonator")
-    freq = data[:, 0]
-    r_dev, x_dev, r_res, x_res = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-    measure.check(freq, r_dev, x_dev, r_res, x_res)
-    fres = meta["fres_hz"]
+def start_and_stability(freq, z_dev, fres, z_res):
+    """Device one-port at the line against the resonator's z_res at fres: start gain with the loop
+    phase counted, and the device resistance wherever its reactance crosses zero."""
+    freq = np.asarray(freq, dtype=float)
+    measure.check(freq, z_dev.real, z_dev.imag)
     if not freq[0] < fres < freq[-1]:
         raise measure.WaveformError("the resonance lies outside the swept band")
-    z_dev = np.interp(fres, freq, r_dev) + 1j * np.interp(fres, freq, x_dev)
-    z_res = np.interp(fres, freq, r_res) + 1j * np.interp(fres, freq, x_res)
-    loop = reflection(z_dev) * reflection(z_res)
+    at_fres = np.interp(fres, freq, z_dev.real) + 1j * np.interp(fres, freq, z_dev.imag)
+    loop = reflection(at_fres) * reflection(z_res)
+    x_dev = z_dev.imag
     crossing = np.nonzero(np.sign(x_dev[:-1]) != np.sign(x_dev[1:]))[0]
     if crossing.size == 0:
         raise measure.WaveformError("the device reactance never crosses zero")
     share = x_dev[crossing] / (x_dev[crossing] - x_dev[crossing + 1])
-    at_zero = r_dev[crossing] + share * (r_dev[crossing + 1] - r_dev[crossing])
-    return {"r_dev_ohm": float(z_dev.real), "x_dev_ohm": float(z_dev.imag),
-            "g_dev": float(abs(reflection(z_dev))), "loop_phase_deg": float(np.degrees(np.angle(loop))),
+    at_zero = z_dev.real[crossing] + share * (z_dev.real[crossing + 1] - z_dev.real[crossing])
+    return {"r_dev_ohm": float(at_fres.real), "x_dev_ohm": float(at_fres.imag),
+            "g_dev": float(abs(reflection(at_fres))), "loop_phase_deg": float(np.degrees(np.angle(loop))),
             "g_start": float(loop.real), "r_dev_worst_ohm": measure.worst(at_zero, "min")}
 
 
-BENCHES = {"core_port": core_port, "startup": startup, "osc": osc, "pushing": pushing, "detuned": detuned,
+BENCHES = {"startup": startup, "osc": osc, "pushing": pushing, "detuned": detuned,
            "no_resonator": no_resonator}
 
 

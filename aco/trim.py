@@ -1,16 +1,23 @@
-"""Trim search, then one whole-macro bench at the code it picks: python3 -m aco.trim BENCH."""
+"""One whole-macro bench at its corner's trim code: python3 -m aco.trim BENCH."""
 
 import argparse
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from aco import measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(8)
-WHOLE_MACRO = ("core_port", "startup", "osc", "pushing", "detuned", "no_resonator")
+TABLE = ROOT / "benches" / "trim_codes.toml"
+WHOLE_MACRO = ("startup", "osc", "pushing", "detuned", "no_resonator")
+
+# balance criterion of the trim search
+G_START_MIN = 2.5                   # start gain with the loop phase counted
+R_CROSSING_MIN = -42.0              # ohm, where the device reactance crosses zero
+TURN_MAX_DEG = 20.0                 # G_dev angle from small signal to the balance
 
 
 class SimulationError(RuntimeError):
@@ -47,39 +54,49 @@ def simulate(bench, folder, code, decks=ROOT / "benches"):
         raise SimulationError(f"{bench} at code {code} failed in {folder}: {failed[:3] or done.returncode}")
 
 
-def pick(gains):
-    """Code with the largest start gain; ties go to the lower code."""
-    if not gains:
-        raise measure.WaveformError("no trim code gave a start gain")
-    best = max(gains.values())
-    return min(code for code, gain in gains.items() if gain == best)
+# TRIM CODE
+
+def table_code(corner, path=TABLE):
+    """The code that the trim search picks at a corner, as committed in the code table."""
+    try:
+        codes = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise measure.WaveformError(f"{path}: unreadable ({err})") from err
+    code = codes.get(corner)
+    if not isinstance(code, int) or code not in CODES:
+        raise measure.WaveformError(f"{path}: no code 0..{CODES[-1]} for corner {corner!r}")
+    return code
 
 
-def search(base):
-    figures, gains = {}, {}
-    for code in CODES:
-        folder = base / f"core_port_{code}"
-        simulate("core_port", folder, code)
-        figures[code] = post.core_port(folder)
-        gains[code] = figures[code]["g_start"]
-        print(f"note: trim code {code}: g_start {gains[code]:.3f}, "
-              f"loop phase {figures[code]['loop_phase_deg']:+.1f} deg, Z_dev {figures[code]['r_dev_ohm']:.1f}{figures[code]['x_dev_ohm']:+.1f}j ohm")
-    return pick(gains), figures
+def choose(candidates):
+    """The balance criterion: among codes that start (G_eff), stay stable off resonance and turn
+    little, the one whose balance lies nearest the resonance; failing that, the nearest balance of
+    any code that starts at all. candidates: code -> dict(g_start, r_crossing, turn_deg, offset_ppm)."""
+    def qualifies(c):
+        return (c["g_start"] >= G_START_MIN and c["r_crossing"] >= R_CROSSING_MIN
+                and abs(c["turn_deg"]) <= TURN_MAX_DEG)
+
+    def nearest(codes):
+        return min(codes, key=lambda code: (abs(candidates[code]["offset_ppm"]), code))
+
+    balanced = [code for code, c in candidates.items() if c.get("offset_ppm") is not None]
+    good = [code for code in balanced if qualifies(candidates[code])]
+    if good:
+        return nearest(good)
+    starting = [code for code in balanced if candidates[code]["g_start"] > 1]
+    if starting:
+        return nearest(starting)
+    raise measure.WaveformError("no trim code starts and balances")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=WHOLE_MACRO)
     args = parser.parse_args(argv)
-    base = Path(os.environ["SIGNOFF_DIR"])
-    code, port = search(base)
-    figures = {"trim_code": code}
-    if args.bench == "core_port":
-        figures.update(port[code])
-    else:
-        folder = base / args.bench
-        simulate(args.bench, folder, code)
-        figures.update(post.BENCHES[args.bench](folder))
+    code = table_code(os.environ["SIGNOFF_CORNER"])
+    folder = Path(os.environ["SIGNOFF_DIR"]) / args.bench
+    simulate(args.bench, folder, code)
+    figures = {"trim_code": code, **post.BENCHES[args.bench](folder)}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

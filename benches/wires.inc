@@ -6,9 +6,7 @@
 * APPLICATION VALUES (board, not toleranced by bondwire)
 * lprint: printed series line between the base wires and th1, a short high-impedance trace
 * th1_deg: electrical length of th1 at 6 GHz, beyond the quarter wave it rotates the loop phase
-* Chosen on the drawn core (core_port at its four corners, every trim code): 1.45 nH and 135
-* degrees give the largest worst-corner start gain, G_eff 2.64, 2.47, 2.15 and 2.09 at tt, slow_cold,
-* slow_hot and fast_cold. The settled frequency is 1100 to 2600 ppm low at every corner: at full
-* amplitude the loop phase lags the small-signal phase, and th1 short enough to centre it leaves
-* fast_cold without start gain (doc/failures.md, "Core window on the drawn core").
-.param lprint=1.45n th1_deg=135
+* Chosen on the describing function (the model bench's trim search at four corners and eight codes):
+* the device line turns by at most 20 degrees from small signal to the balance, the balance lies
+* within 10 degrees of the resonance, G_eff >= 2.5, and R_dev at X_dev = 0 stays above -42 ohm.
+.param lprint=0.85n th1_deg=85

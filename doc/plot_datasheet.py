@@ -1,4 +1,5 @@
-"""Plot the datasheet's curves from one sign-off run: doc/startup_tt.png, spectrum_tt.png, phase_noise.png, ldo_loop.png.
+"""Plot the datasheet's curves from one sign-off run: doc/startup_tt.png, spectrum_tt.png, phase_noise.png, ldo_loop.png,
+device_line.png.
 
 Usage: python3 doc/plot_datasheet.py [SPEC_DIR] (default build/signoff/aco/spec, the folder of 'signoff run')
 """
@@ -109,9 +110,38 @@ def ldo_loop(spec):
     save(figure, "ldo_loop.png")
 
 
+def device_line(spec):
+    figure, axes = plt.subplots(2, 2, figsize=(6.4, 6.0), dpi=100)
+    for axis, corner in zip(axes.flat, CORNERS):
+        data = np.loadtxt(run_file(spec, "model", corner, "device_line.txt"), ndmin=2)
+        values = {}
+        for line in run_file(spec, "model", corner, "command.log").read_text().splitlines():
+            name, sep, value = line.partition(" = ")
+            if sep:
+                values[name.strip()] = value.strip()
+        picked = int(float(values["trim_code"]))
+        resonator = data[data[:, 0] == -1]
+        axis.plot(resonator[:, 2], resonator[:, 3], "k", lw=1.0, label="1/G_res(f)")
+        at_fres = np.argmin(np.abs(resonator[:, 1] - F0))
+        axis.plot(resonator[at_fres, 2], resonator[at_fres, 3], "ko", ms=4)
+        for code in sorted(set(data[data[:, 0] >= 0, 0].astype(int))):
+            line = data[data[:, 0] == code]
+            axis.plot(line[:, 2], line[:, 3], "-o" if code == picked else ":", ms=2.5,
+                      lw=1.6 if code == picked else 0.8, label=f"code {code}")
+        axis.set_title(corner, fontsize=9)
+        axis.set_aspect("equal", adjustable="datalim")
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=6)
+    for axis in axes[1]:
+        axis.set_xlabel("Re G_dev")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("Im G_dev")
+    save(figure, "device_line.png")
+
+
 def main(args):
     spec = Path(args[0]) if args else Path("build/signoff/aco/spec")
-    for plot in (startup, spectrum, phase_noise, ldo_loop):
+    for plot in (startup, spectrum, phase_noise, ldo_loop, device_line):
         plot(spec)
 
 
