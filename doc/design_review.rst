@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before the first build (R, S), the first whole circuit was reviewed at typical (V),
-and the revised plan once more (W). Each finding is a failing case worked through the plan or the circuit,
+the revised plan once more (W), the drawn macro on its sign-off run (X) and the third revision of the plan
+(Y). Each finding is a failing case worked through the plan or the circuit,
 with its severity, the fix taken or the reason for none, and the run or test that covers it. Bench and row
 names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signoff/pending``.
 
@@ -19,13 +20,13 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
      - With C_pi alone the core's reflection gain at the pad is 1.2 to 1.5, below the 2 the resonator needs
      - blocking
      - C_BE swamps C_pi; base wires and a printed series line tune out the rest; the one-port is taken at the line
-     - core_port, row core_start_gain
+     - model, row core_start_gain
    * - R2
      - Off resonance the line is 50 ohm, so a core with R_dev below -50 ohm where X_dev crosses zero
        oscillates without the resonator
      - blocking
      - emitter ground on four parallel wires; R at every zero of X held above -42 ohm at the picked trim code
-     - core_port (row core_stability_bound); no_resonator (rows no_resonator_quiet, no_resonator_core_on)
+     - model (row core_stability_bound); no_resonator (rows no_resonator_quiet, no_resonator_core_on)
    * - R3
      - Start-up counted in time constants and seeded by the simulator
      - major
@@ -34,8 +35,8 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
    * - R4
      - gm and MIM spread move R_dev 2.3 times against a window of 1.5 times
      - major
-     - constant-gm core current, C_BE and C_E sized for the most -R, two-bit emitter trim (V1)
-     - core_port at every corner
+     - constant-gm core current, C_BE and C_E sized for the most -R, emitter trim bank (V1, X1)
+     - model at every corner
    * - R5
      - LDO output pole below the unity-gain frequency
      - blocking
@@ -92,7 +93,7 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
      - R_dev goes with C_BE C_E, so the MIM spread alone spans the window
      - major
      - emitter trim bank picked at each corner
-     - core_port at every corner
+     - model at every corner
    * - S5
      - A small capacitor from EN cannot put 10 mV on a 265 pF resonator
      - major
@@ -108,10 +109,9 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
      - X_dev moves from -38 to +29 ohm over the corners, four times what the resonator absorbs
      - blocking
      - two parallel base wires and a printed series line, eight emitters with C_BE sized for the most -R,
-       th1 set from the corners, two-bit emitter trim. Start gain is met at every corner; the settled
-       frequency is not (1100 to 2600 ppm low): at full amplitude the loop phase lags the small-signal
-       phase, and the bank's span is short of the corners' reactance spread (doc/failures.md)
-     - core_port, startup, osc at every corner; frequency and function in signoff/pending
+       th1 set from the corners, an emitter trim bank; the settled frequency missed until the device
+       line was made radial at the balance (X1)
+     - model, startup, osc at every corner
    * - V2
      - The LDO drops out at 2.7 V: the pass gate's diode caps VSG
      - blocking
@@ -169,13 +169,13 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
    * - V12
      - Process, not temperature, sets most of the reactance spread
      - major
-     - two-bit switched MIM bank in the emitter network, searched by every whole-macro bench
-     - core_port (trim_code) at every corner
+     - switched MIM bank in the emitter network (three bits since X1), searched once a corner in the model bench (Y3)
+     - model (trim_code) at every corner
    * - W1
      - The wire and MIM tolerances alone exceed the window
      - major
      - base wire cut to two in parallel (0.6 nH), printed series line carries the rest
-     - core_port at every corner
+     - model at every corner
    * - W2
      - A Miller capacitor around a non-inverting path closes a positive loop
      - major
@@ -190,9 +190,97 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
      - The start gain ignored the loop phase
      - major
      - G_eff = Re(G_dev G_res) at the resonance with th1 and the resonator in place
-     - core_port (row core_start_gain, loop_phase_deg)
+     - model (row core_start_gain, loop_phase_deg)
    * - W5
      - The frequency figure is unsigned, and a no_resonator bench could pass with the core off
      - major
      - osc prints the signed offset and loop phase; no_resonator keeps the DC block and prints the core current
      - osc; no_resonator (row no_resonator_core_on)
+   * - X1
+     - The balance lands on the resonance's skirt: at tt, code 1, Z_dev goes from -45.8-16.6j ohm at
+       small signal to about -17.4+6.6j ohm at the balance and the G_dev angle turns by about 100
+       degrees, so the settled offset is 1650 to 2660 ppm low at every corner
+     - blocking
+     - an emitter current sink in place of RE, whose RF loss gave the device line its AM-PM; C_BE 0.73 pF,
+       C_E 0.85 pF and a three-bit emitter bank; board values chosen on the describing function
+     - model (rows core_turn, core_start_gain, core_stability_bound; z_small, z_balance, turn and
+       offset printed), osc (rows frequency, frequency_centred), doc/device_line.png
+   * - X2
+     - The trim search picks the largest small-signal gain, which favours codes beside Z_dev = -50 ohm
+     - major
+     - the search picks by the balance criterion: among codes with G_eff >= 2.5, R_dev >= -42 ohm where
+       X_dev crosses zero and a turn within 20 degrees, the balance nearest the resonance (aco/trim.py)
+     - model (trim_code, row trim_table); tests/test_trim.py
+   * - X3
+     - Start-up waits for the rail: at tt VCC is within 5% 63 ns after EN, and the ring that EN leaves in
+       the tank decays by 22 dB before growth begins
+     - major
+     - soft start of VREF and VB within 20 ns, LDO slew for a 30 ns rail
+     - startup (rows rail_up, core_current_up, rail_overshoot, startup)
+   * - X4
+     - The bias block holds 83 HBTs (223 extracted), its PTAT pair runs with a forward base-collector
+       junction, and Newton from zero finds a second DC state
+     - major
+     - second cut of the bias block (aco_bias)
+     - aco_bias's sign-off; bias_alone; ldo_loop (operating point from zero and from power-up)
+   * - X5
+     - The Leeson floor used a noise factor of 0.87, below 1: the loop's own loss was left out
+     - minor
+     - F = 1 + T_dev/T0
+     - model (noise_factor)
+   * - X6
+     - CI took 87 minutes of the 120-minute landing limit, about 560 bench-minutes
+     - major
+     - no trim search in the whole-macro benches (one in the model bench, a committed code table for
+       the rest); the detuned bench out of CI; a smaller bias block
+     - README (bench minutes of the sign-off run)
+   * - X7
+     - README has no block diagram
+     - minor
+     - README opens with one
+     - README
+   * - X8
+     - The frequency pending reason called the row out of reach on small-signal data alone
+     - minor
+     - pending reasons rewritten from the runs of the describing function and osc
+     - signoff/pending
+   * - X9
+     - The base wire was two 0.6 nH wires in README and one 0.6 nH in the deck
+     - minor
+     - one value, 0.35 nH for the two wires together, in benches/wires.inc, README and datasheet
+     - benches/wires.inc
+   * - X10
+     - The detuned bench had no row, so CI never ran it, and nothing said so
+     - minor
+     - detuned leaves aco.toml for benches/detuned.toml (make detuned), with its reason there and in README
+     - make detuned
+   * - Y1
+     - Growth from the thermal floor at G_eff 2.5 takes about 262 ns at slow_hot, and the rail's edge
+       seeds only about 2 uV
+     - major
+     - the EN edge rings the tank 36 dB below final (measured at tt); with the rail and the core current
+       up within 30 ns that ring grows instead of decaying
+     - startup at slow_hot with the bench's 100 ps EN edge and, outside CI, with a 10 ns edge
+   * - Y2
+     - An inductive X_dev at 6 GHz moves its zero crossing near 5.6 GHz, where R_dev is about -52 ohm
+     - blocking
+     - the emitter sink cuts the AM-PM, so X_dev at small signal stays near zero and the crossing near
+       6 GHz; the bound is judged at the crossing (1 to 20 GHz) at every code and the search passes
+       over codes that fail it; the worst over every code is printed
+     - model (row core_stability_bound, r_dev_worst_every_code_ohm); no_resonator at the code picked
+   * - Y3
+     - A describing-function trim search in every bench doubles the CI time
+     - major
+     - one search a corner, in the model bench; the other benches read benches/trim_codes.toml, and
+       the row trim_table holds the table to the search
+     - model (row trim_table)
+   * - Y4
+     - The 30 ns rail is set by the LDO's slew, 31 to 44 mV/ns
+     - major
+     - LDO slew of at least 80 mV/ns at slow_hot, soft start within 20 ns
+     - startup (row rail_up); ldo_loop
+   * - Y5
+     - th1 was steered on the 1 ps trapezoidal error, which reads the frequency about 118 ppm low
+     - major
+     - th1 from the balance angles of the model, not from osc; osc held to 300 ppm at the 1 ps step
+     - model (loop_phase_balance_deg); osc (row frequency_centred)

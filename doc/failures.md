@@ -296,3 +296,34 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
     fast_cold and slow_hot (the two runs alone, outside the sign-off), against the model's 2.66 and 2.93
     MHz/V on VCC from the new drive runs. In the sign-off run of d8469e2 the agreement was 7.5, 1.8, 1.4 and 14.9% at
     tt, slow_cold, slow_hot and fast_cold, and the row is met.
+
+## Core window at the balance
+
+The three attempts before this section judged the window on the small-signal port; the frequency row needs
+it judged at the balance. Figures below come from drive runs of the model's describing function
+(benches/model_drive.sp) and from model_port's AC sweep, run outside the sign-off on the core cell with its
+rails held at the macro's operating point, and from a grid over the printed line and th1 evaluated on that
+data (the balance, the turn of the G_dev angle, G_eff and R_dev where X_dev crosses zero).
+
+- **Attempt 4: board values alone.** On the drawn core of 579c316 at its four codes, no printed line from
+  1.45 to 2.6 nH with any th1 met the turn, G_eff and the stability bound together. A printed line of
+  2.25 nH with th1 55 degrees gave offsets of -61 and +62 ppm, turns of 9 and 27 degrees and G_eff 3.5 and
+  5.9 at tt and fast_cold, but R_dev at the crossing was -50.8 and -52.7 ohm: the added inductance moves
+  the crossing to 5.7 GHz, where the series feedback's -R is larger (design review Y2).
+- **Attempt 5: an emitter current sink.** RE's loss at 6 GHz (w RE C_E near 1.3) gave the device line its
+  AM-PM: dX/dR along the describing function was 0.5 to 1.35 between codes and corners. With RE replaced by
+  an ideal current source the same core's dX/dR fell to about 0.2, and an HBT sink (two Nx=2 devices with
+  a mirror from VB) matched it within 1 ohm at tt. With the sink the device is about 25 ohm more negative
+  at one C_E, so C_E can rise, which cuts the AM-PM further. The corner spread stayed: with C_BE at
+  0.38 pF, equal R_dev at slow_hot and fast_cold left 14 to 16 ohm of reactance between them, and the best
+  grid point still missed G_eff at fast_cold (2.28) and offset by up to 346 ppm.
+- **Attempt 6: C_BE 0.73 pF and a three-bit bank.** C_BE's MIM corner sets much of the reactance spread
+  (X_CBE was -70 ohm); at 0.73 pF with a smaller C_E the spread at equal R_dev halved, and a three-bit bank
+  of 0.19 pF steps on 0.85 pF covers slow to fast. Two short base wires of 0.35 nH together cut the wire's
+  share. On the schematic core with the PTAT current set by VB, a printed line of 0.85 nH and th1 of 85
+  degrees meet every criterion at every corner: G_eff 3.24, 2.94, 3.47 and 3.48, predicted offsets +21,
+  +238, -89 and -94 ppm, turns -6, -19, 3 and 1 degrees, R_dev at the crossing -37.3, -34.5, -41.0 and
+  -40.8 ohm at tt (code 3), fast_cold (code 7), slow_hot and slow_cold (code 0). The model bench at tt on
+  the schematic core picked code 3 (G_eff 3.32, turn -6.6 degrees, balance +21 ppm) and osc settled
+  102 ppm low, of which about 118 ppm is the 1 ps step's own error (signoff sim of both benches at tt).
+
