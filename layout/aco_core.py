@@ -6,14 +6,18 @@ from kit import METALS, Drawing  # noqa: E402
 
 # SIZES
 COLUMNS, ROWS = 4, 2            # npn13G2 cells of one emitter: four Nx=2 devices
-CBE_SIDE = 16.0                 # C_BE, base to emitter
-CE_SIDE = 18.9                  # C_E, emitter to VSSC
-RE_W, RE_L = 12.0, 3.0
+SINK_CELLS = 5                  # QT1 and QT2 (two cells each), then QR
+CBE_SIDE = 22.0                 # C_BE, base to emitter
+CE_SIDE = 23.8                  # C_E, emitter to VSSC
+CVT_SIDE = 25.0                 # the sink's base to VSSC
 RB_W, RB_L = 1.0, 8.0
 RC_W, RC_L = 16.0, 1.6
-CT_SIDES = (16.1, 22.8)         # trim caps, emitter to D0 and D1
-SWITCH_W = (210.0, 420.0)       # trim switches, total width
-SWITCH_FINGERS = (20, 40)
+RT_W, RT_L = 30.0, 1.0          # sink emitters
+RR_W, RR_L = 1.0, 2.0           # mirror input emitter
+RREF_W, RREF_L = 1.0, 4.6
+CT_SIDES = (11.3, 15.9, 22.5)   # trim caps, emitter to D0, D1 and D2
+SWITCH_W = (100.0, 200.0, 400.0)
+SWITCH_FINGERS = (5, 10, 20)    # 20 um fingers
 SWITCH_L = 0.13
 CG_SIDE = 20.0                  # gate caps
 RTA_W, RTA_L = 0.5, 34.0        # gate dividers, strap to gate
@@ -26,11 +30,12 @@ RING_WIDTH = 0.5
 B_TAP = -1.9                    # base via, below the kit cell's base contact
 C_ROW = (1.01, 2.2)             # collector row on Metal1, kept 0.9 um from the rings
 STRAP = 2.0                     # collector straps and bus, Metal2 and Metal3 in parallel
-TRUNK = 6.6                     # emitter trunk on Metal4 outside the array
+TRUNK = 6.6                     # emitter trunk on Metal4 right of the array
 E_DOWN = 4.0                    # emitter trunk down to C_BE, between the base tree's Metal4 halves
 PLATE_GAP = 0.8                 # between Metal5 plates of different nets (M5.f is 0.6)
 MIM_MARGIN = 0.6                # Metal5 plate beyond the MIM in the kit cell
 HALF_GAP = 0.8                  # between a switch's drain and source sheets
+TM1_GAP = 1.64                  # TM1.b
 
 OUTPUT = globals().get("output", "build/gds/aco_core.gds")
 
@@ -65,21 +70,39 @@ def tree(nodes, along, layers):
 
 # KIT DEVICES
 npn = drawing.kit_cell("npn13G2")
-cmim, rppd, resistor, ptap = drawing.cmim, drawing.rppd, drawing.resistor, drawing.ptap
+rppd, ptap = drawing.rppd, drawing.ptap
+
+
+def mim(side, left, bottom):
+    """A cap_cmim with its lower left MIM corner at (left, bottom); returns its Metal5 plate and
+    the TopMetal1 of its top plate, whose inset the PCell varies with the size."""
+    cell = drawing.cmim(side)
+    place(cell, left, bottom)
+    top = cell.dbbox_per_layer(index["TopMetal1"]).moved(left, bottom)
+    plate = (left - MIM_MARGIN, bottom - MIM_MARGIN, left + side + MIM_MARGIN, bottom + side + MIM_MARGIN)
+    return plate, (top.left, top.bottom, top.right, top.top)
+
+
+def upright(width, length, left, bottom):
+    """An rppd along y; returns its lower and upper contact strips."""
+    place(rppd(width, length), left, bottom)
+    return ((left + 0.02, bottom - 0.43, left + width - 0.02, bottom - 0.13),
+            (left + 0.02, bottom + length + 0.13, left + width - 0.02, bottom + length + 0.43))
 
 
 def nmos(width, fingers):
     return layout.create_cell("nmos", "SG13_dev", {"w": f"{width}u", "l": f"{SWITCH_L}u", "ng": str(fingers)})
 
 
-def switch(cell, right, bottom):
-    """An nmos PCell turned so that its fingers run along x, drains strapped on the left half
-    (towards its cap), sources on the right half and the gate bar beyond the right edge.
+def switch(cell, left, bottom):
+    """An nmos PCell turned so that its fingers run along x from left, drains strapped on the left
+    half (towards its cap), sources on the right half and the gate bar beyond the right edge.
     Returns the outline of its diffusion."""
+    finger = cell.dbbox_per_layer(index["Activ"]).height()
+    right = left + finger
     trans = place(cell, right, bottom, rotation=1)
     diffusion = trans * cell.dbbox_per_layer(index["Activ"])
-    left, height = diffusion.left, diffusion.height()
-    finger = right - left
+    height = diffusion.height()
     strips = sorted((trans * shape.dbox for shape in cell.shapes(index["Metal1"]).each()), key=lambda b: b.bottom)
     gates = [trans * shape.dbox for shape in cell.shapes(index["GatPoly"]).each()]
     drain = (left, right - finger / 2 - HALF_GAP / 2)
@@ -110,21 +133,32 @@ def switch(cell, right, bottom):
     return left, bottom, right, bottom + height
 
 
-def divider(gate_x, middle):
-    """A gate divider in one row: strap pad, RTA, a Metal1 to TopMetal1 stack on the gate at
-    gate_x, RTB and a Metal1 to Metal5 stack on VSSC. Returns the strap pad's centre and the
-    VSSC stack."""
-    stack(gate_x - 1.0, middle - 1.0, gate_x + 1.0, middle + 1.0, "Metal1", "TopMetal1")
-    strap_end, _ = resistor(RTA_W, RTA_L, gate_x - 1.0 - 0.43 - RTA_L, middle - RTA_W / 2)
-    _, ground_end = resistor(RTB_W, RTB_L, gate_x + 1.0 + 0.43, middle - RTB_W / 2)
-    pad = (strap_end[0] - 1.0, strap_end[1], strap_end[2], strap_end[3])
+def divider(left, end, upward):
+    """A gate divider folded in two: RTA and RTB side by side from their gate end at end, upwards
+    or downwards, joined there by a Metal1 to TopMetal1 stack. Returns the gate stack, the strap
+    pad at RTA's far end and the VSSC stack at RTB's."""
+    rtb_left = left + 2.0
+    sign = 1 if upward else -1
+    ends = []
+    for width, length, x in ((RTA_W, RTA_L, left), (RTB_W, RTB_L, rtb_left)):
+        bottom = end if upward else end - length
+        low, high = upright(width, length, x, bottom)
+        ends.append((low, high) if upward else (high, low))
+    (a_gate, a_far), (b_gate, b_far) = ends
+    box("Metal1", a_gate[0], a_gate[1], b_gate[2], a_gate[3])
+    near = a_gate[1] if upward else a_gate[3]
+    gate = (left, near - 2.0, left + 2.5, near) if upward else (left, near, left + 2.5, near + 2.0)
+    stack(*gate, "Metal1", "TopMetal1")
+
+    pad = (a_far[0], min(a_far[1], a_far[1] + sign * 1.0), a_far[2], max(a_far[3], a_far[3] + sign * 1.0))
     box("Metal1", *pad)
     box("Metal2", *pad)
-    cuts("Via1", *strap_end)
-    ground = (ground_end[0], middle - 1.0, ground_end[0] + 1.5, middle + 1.0)
-    box("Metal1", ground_end[0], ground_end[1], ground[2], ground_end[3])
+    cuts("Via1", *a_far)
+    far = b_far[3] if upward else b_far[1]
+    ground = (rtb_left - 0.5, far, rtb_left + 1.0, far + 2.0) if upward else (rtb_left - 0.5, far - 2.0, rtb_left + 1.0, far)
+    box("Metal1", *b_far)
     stack(*ground, "Metal1", "Metal5")
-    return ((pad[0] + pad[2]) / 2, middle), ground
+    return gate, pad, ground
 
 
 # HBT ARRAY
@@ -189,7 +223,8 @@ stack(b_root[0] - 1.0, b_root[1] - 1.0, b_root[0] + 1.0, b_root[1] + 1.0, "Metal
 
 # The emitter trunk over the array is widened upwards, away from the base's Metal4, to 5.1 um
 # for the whole core current (2 mA/um on Metal4).
-box("Metal4", array_x[0], e_root[1] - 1.1, array_x[1], e_root[1] + 4.0)
+trunk_top = e_root[1] + 4.0
+box("Metal4", array_x[0], e_root[1] - 1.1, array_x[1], trunk_top)
 
 # RC, ABOVE
 rc_y = c_bus[1] - 0.1 + 0.13
@@ -200,106 +235,167 @@ vcc = (-RC_W / 2 + 0.02, rc_y + RC_L + 0.13, RC_W / 2 - 0.02, rc_y + RC_L + 1.43
 stack(*vcc, "Metal1", "Metal2")
 label("Metal2", "VCC", 0, vcc[3] - 0.5)
 
-# RE AND C_E, RIGHT
-# RE runs along x so that both its ends are RE_W long: the emitter end faces the array, the VSSC end C_E
-e_end, v_end = resistor(RE_W, RE_L, v_strap + 0.5 + 3.9, -RE_W / 2)
-stack(e_end[0] - 1.2, e_end[1], e_end[2], e_end[3], "Metal1", "Metal5")
-box("Metal4", array_x[1], e_root[1] - TRUNK / 2, e_end[0], e_root[1] + TRUNK / 2)
-box("Metal4", array_x[1] + 1.0, e_end[1], e_end[0], e_end[3])
-cuts("TopVia1", e_end[0] - 1.2, e_end[1], e_end[2], e_end[3])
-stack(v_end[0], v_end[1], v_end[2] + 1.2, v_end[3], "Metal1", "Metal5")
+# EMITTER SINK, LEFT
+# One row of kit cells, QR at the end nearest the array. The row sits under the emitter trunk,
+# which runs on over the QT collectors, so the core current leaves the array's root sideways.
+sink_y = e_root[1]
+qr_x = -v_strap - 0.5 - 0.3 - RING_X[1]
+sink_xs = [qr_x - (SINK_CELLS - 1 - k) * PITCH_X for k in range(SINK_CELLS)]
+for x in sink_xs:
+    place(npn, x, sink_y)
+sink_ring = (sink_xs[0] + RING_X[0], qr_x + RING_X[1])
+sink_ring_ys = (sink_y + RING_Y[0] + RING_WIDTH / 2, sink_y + RING_Y[1] - RING_WIDTH / 2)
+for y in sink_ring_ys:
+    box("Metal1", sink_ring[0], y - 0.25, -v_strap + 0.5, y + 0.25)
+    cuts("Cont", sink_ring[0], y - 0.25, sink_ring[1], y + 0.25)
 
-ce_x = v_end[2] + 1.1 + MIM_MARGIN
+# trunk on over the row, its lower edge raised clear of the VT stack
+sink_trunk = (sink_ring[0], sink_y - 0.25, array_x[0], trunk_top)
+box("Metal4", *sink_trunk)
+
+# QT collectors up to the trunk, Via1 over the widened collector bar
+for x in sink_xs[:-1]:
+    box("Metal1", x - 1.9, sink_y + C_ROW[0], x + 1.9, sink_y + C_ROW[1])
+    cuts("Via1", x - 1.9, sink_y + C_ROW[0], x + 1.9, sink_y + C_ROW[1])
+    stack(x - 1.9, sink_y + C_ROW[0], x + 1.9, trunk_top, "Metal2", "Metal4")
+
+# VT on a Metal1 row along the base contacts, joined by QR's collector on both sides
+base_row = (sink_y - 1.6, sink_y - 1.02)
+box("Metal1", sink_xs[0] - 0.975, base_row[0], qr_x + 1.6, base_row[1])
+for side in (-1, 1):
+    box("Metal1", qr_x + side * 1.2, base_row[0], qr_x + side * 1.6, sink_y + 1.25)
+box("Metal1", qr_x - 1.6, sink_y + 1.01, qr_x + 1.6, sink_y + 1.25)
+vt_stack = (sink_xs[-2] + 1.15, sink_y - 2.4, qr_x - 1.2, sink_y - 0.5)
+stack(*vt_stack, "Metal1", "TopMetal1")
+
+# RT under the QTs and RR under QR, side by side, both VSSC ends on one Metal1 bar
+rr_y = sink_y + RING_Y[0] - 0.2 - 0.4 - 0.61 - RR_L
+_, rr_top = upright(RR_W, RR_L, qr_x - RR_W / 2, rr_y)
+rt_x = qr_x - RR_W / 2 - 1.2 - RT_W
+rt_low, et_end = upright(RT_W, RT_L, rt_x, rr_y)
+stack(et_end[0], et_end[1], et_end[2], et_end[3] + 0.9, "Metal1", "Metal2")
+for x in sink_xs[:-1]:
+    box("Metal2", x - 0.925, et_end[1], x + 0.925, sink_y - 0.7)
+box("Metal2", qr_x - 0.925, rr_top[1], qr_x + 0.925, sink_y - 0.7)
+cuts("Via1", *rr_top)
+vssc_bar = (rt_low[0], rt_low[1] - 1.0, -v_strap + 0.5, rt_low[3])
+box("Metal1", *vssc_bar)
+
+# EMITTER STACK AND C_E, RIGHT
+e_stack = (v_strap + 1.0, e_root[1] - TRUNK / 2, v_strap + 3.0, e_root[1] + TRUNK / 2)
+box("Metal4", array_x[1], e_stack[1], e_stack[2], e_stack[3])
+stack(*e_stack, "Metal4", "TopMetal1")
+ce_x = e_stack[2] + PLATE_GAP + MIM_MARGIN
 ce_y = -CE_SIDE / 2
-place(cmim(CE_SIDE), ce_x, ce_y)
-box("Metal5", v_end[0], v_end[1], ce_x, v_end[3])
-ce_plate = (ce_x - MIM_MARGIN, ce_y - MIM_MARGIN, ce_x + CE_SIDE + MIM_MARGIN, ce_y + CE_SIDE + MIM_MARGIN)
-
-# emitter run on TopMetal1 over RE into C_E's top plate
-run = (e_end[0] - 1.2, ce_x + 1.5)
-box("TopMetal1", run[0], e_end[1], run[1], e_end[3])
+ce_plate, ce_top = mim(CE_SIDE, ce_x, ce_y)
+box("TopMetal1", e_stack[0], e_stack[1], ce_top[0] + 1.0, e_stack[3])
 
 # VSSC BUS
-# C_E's bottom plate is the emitter network's ground: RE, both trim switches and the gate caps
-# return to it, and the bus joins it to the array's VSSC straps. The bus's Metal4 and Metal5
-# start right of the emitter trunk down to C_BE, which crosses it.
+# C_E's bottom plate is the emitter network's ground: the trim switches and the gate caps return
+# to it, and the bus joins it to the array's VSSC straps. The bus's Metal4 and Metal5 start right
+# of the emitter trunk down to C_BE, which crosses it.
 stack(-v_strap - 0.5, bus_y[0], ce_x, bus_y[1], "Metal1", "Metal3")
-stack(E_DOWN / 2 + PLATE_GAP, bus_y[0], ce_x, bus_y[1], "Metal3", "Metal5")
+stack(E_DOWN / 2 + PLATE_GAP, bus_y[0], v_strap + 0.5, bus_y[1], "Metal3", "Metal5")
+# C_E's bottom plate onto the bus, below the emitter stack
+box("Metal5", v_strap - 0.5, bus_y[0], ce_x, bus_y[1])
 label("Metal1", "VSSC", 0, (bus_y[0] + bus_y[1]) / 2)
 
 # TRIM BANK
-# Bit 0 above the emitter run and bit 1 below it, each cap's top plate on a tab as wide as the
-# run. Each switch stands at its cap's right edge, drains towards the cap's bottom plate and
-# sources on C_E's plate.
-ct0_x = (run[0] + run[1]) / 2 - CT_SIDES[0] / 2
-ct0_y = ce_plate[3] + PLATE_GAP + MIM_MARGIN
-ct1_x = ct0_x + CT_SIDES[0] - CT_SIDES[1]                  # right edges in line, so are the switches
-ct1_y = min(ce_plate[1], bus_y[0]) - PLATE_GAP - MIM_MARGIN - CT_SIDES[1]
-place(cmim(CT_SIDES[0]), ct0_x, ct0_y)
-place(cmim(CT_SIDES[1]), ct1_x, ct1_y)
-box("TopMetal1", run[0], e_end[3], run[1], ct0_y + 1.0)
-box("TopMetal1", run[0], e_end[1], run[1], ct1_y + CT_SIDES[1] - 1.0)
-
-plate_right = ct0_x + CT_SIDES[0] + MIM_MARGIN
+# Bit 2 above C_E, bits 0 and 1 below it, their right edges in line. Each switch stands at its
+# cap's right edge, drains towards the cap's bottom plate, sources in one column over C_E's
+# plate. The emitter reaches every top plate on one TopMetal1 tab.
 switches = [nmos(width, fingers) for width, fingers in zip(SWITCH_W, SWITCH_FINGERS)]
-switch_right = plate_right + 0.5 + max(cell.dbbox_per_layer(index["Activ"]).height() for cell in switches)
-mt0 = switch(switches[0], switch_right, ct0_y)
-mt1 = switch(switches[1], switch_right, ct1_y + CT_SIDES[1] - switches[1].dbbox_per_layer(index["Activ"]).width())
+finger = switches[0].dbbox_per_layer(index["Activ"]).height()
+switch_left = ce_plate[2] - finger
+plate_right = switch_left - 0.5
+ct_right = plate_right - MIM_MARGIN
+height = [cell.dbbox_per_layer(index["Activ"]).width() for cell in switches]
 
-# drains to the cap's bottom plate, sources to C_E's plate
-source_x = ((mt0[0] + mt0[2]) / 2 + HALF_GAP / 2, mt0[2])      # both switches
-for mt in (mt0, mt1):
+ct2, ct2_top = mim(CT_SIDES[2], ct_right - CT_SIDES[2], ce_plate[3] + PLATE_GAP + MIM_MARGIN)
+ct0, ct0_top = mim(CT_SIDES[0], ct_right - CT_SIDES[0], ce_plate[1] - PLATE_GAP - MIM_MARGIN - CT_SIDES[0])
+ct1, ct1_top = mim(CT_SIDES[1], ct_right - CT_SIDES[1], ct0[1] - PLATE_GAP - MIM_MARGIN - CT_SIDES[1])
+tab = (ce_top[0] + 0.05, ct2_top[2] - 0.05)
+box("TopMetal1", tab[0], ct1_top[3] - 2.0, tab[1], ct2_top[1] + 2.0)
+
+mt2 = switch(switches[2], switch_left, ce_plate[3] + 1.2)
+mt0 = switch(switches[0], switch_left, ce_plate[1] - 1.2 - height[0])
+mt1 = switch(switches[1], switch_left, ct1[3] - 1.2 - height[1])
+
+# drains to the cap's bottom plate, sources down one Metal5 column to C_E's plate
+for mt in (mt0, mt1, mt2):
     box("Metal5", plate_right - 0.1, mt[1], mt[0] + 0.1, mt[3])
-box("Metal5", source_x[0], ce_plate[3] - 0.1, source_x[1], mt0[1])
-box("Metal5", source_x[0], mt1[3], source_x[1], ce_plate[1] + 0.1)
+source_x = ((mt0[0] + mt0[2]) / 2 + HALF_GAP / 2, mt0[2])
+box("Metal5", source_x[0], mt1[3] + 1.2, source_x[1], mt0[1] - 1.2)
+
+# GATE CAPS, RIGHT OF THE SWITCHES
+# each switch's gate bar to its cap's top plate; the bottom plates join C_E's plate between them
+cg_x = mt0[2] + 0.8 + 2.0 + PLATE_GAP + MIM_MARGIN
+cg2, cg2_top = mim(CG_SIDE, cg_x, ct2[3] - MIM_MARGIN - CG_SIDE)
+cg1, cg1_top = mim(CG_SIDE, cg_x, ct1[1] + MIM_MARGIN)
+cg0, cg0_top = mim(CG_SIDE, cg_x, cg1[3] + PLATE_GAP + MIM_MARGIN)
+for mt in (mt0, mt1, mt2):
+    middle = (mt[1] + mt[3]) / 2
+    stack(mt[2] + 0.8, middle - 1.0, mt[2] + 2.8, middle + 1.0, "Metal2", "TopMetal1")
+    box("TopMetal1", mt[2] + 0.8, middle - 1.0, cg_x + 1.5, middle + 1.0)
+box("Metal5", cg0[0], cg1[3] - 0.1, cg0[2], cg0[1] + 0.1)
+box("Metal5", cg0[0], cg0[3] - 0.1, cg0[2], cg2[1] + 0.1)
+box("Metal5", ce_plate[2] - 0.1, cg0[3] - 0.1, cg0[0] + 0.1, ce_plate[3])
+
+# GATE DIVIDERS, RIGHT
+# Bits 2 and 1 share one pair of columns, bit 2's gate at its cap's top, bit 1's at its cap's
+# bottom; bit 0's pair stands beyond. Each gate stack feeds its cap on TopMetal1 straight left.
+near_pair = cg0[2] + 1.5
+far_pair = near_pair + 5.5
+g2, t2, ground2 = divider(near_pair, cg2_top[3] - 2.5, False)
+g1, t1, ground1 = divider(near_pair, cg1_top[1] + 2.5, True)
+g0, t0, ground0 = divider(far_pair, cg0_top[1] + 4.5, True)
+for gate, top in ((g2, cg2_top), (g1, cg1_top), (g0, cg0_top)):
+    box("TopMetal1", top[2] - 1.0, gate[1], gate[2], gate[3])
+for ground in (ground2, ground1, ground0):
+    box("Metal5", cg0[2] - 0.1, ground[1], ground[2], ground[3])
+label("Metal2", "T0", (t0[0] + t0[2]) / 2, (t0[1] + t0[3]) / 2)
+label("Metal2", "T1", (t1[0] + t1[2]) / 2, (t1[1] + t1[3]) / 2)
+label("Metal2", "T2", (t2[0] + t2[2]) / 2, (t2[1] + t2[3]) / 2)
 
 # C_BE AND RB, BELOW
-# emitter down on Metal4 between the base tree's Metal4 halves, base on TopMetal1 over it
-cbe_x = ct1_x - MIM_MARGIN - PLATE_GAP - MIM_MARGIN - CBE_SIDE
+# C_BE stands left of centre, clear of CT1. The emitter comes down on Metal4 between the base
+# tree's Metal4 halves, the base on TopMetal1 over it.
+cbe_x = ct1[0] - PLATE_GAP - MIM_MARGIN - CBE_SIDE
 cbe_y = bus_y[0] - PLATE_GAP - MIM_MARGIN - CBE_SIDE
-place(cmim(CBE_SIDE), cbe_x, cbe_y)
+cbe, cbe_top = mim(CBE_SIDE, cbe_x, cbe_y)
 box("Metal4", -E_DOWN / 2, cbe_y + CBE_SIDE + 0.2, E_DOWN / 2, e_root[1])
 stack(-E_DOWN / 2, cbe_y + CBE_SIDE + 0.2, E_DOWN / 2, cbe_y + CBE_SIDE + 2.2, "Metal4", "Metal5")
 box("TopMetal1", b_root[0] - 1.0, cbe_y + CBE_SIDE - 1.0, b_root[0] + 1.0, b_root[1] + 1.0)
 label("TopMetal1", "B", b_root[0], cbe_y + CBE_SIDE / 2)
 
 # RB's feed pad stands clear of C_BE's bottom plate, which is the emitter
-rb_x = cbe_x - MIM_MARGIN - PLATE_GAP - 1.0 - RB_W / 2
+rb_x = cbe[0] - PLATE_GAP - 1.0 - RB_W / 2
 feed = (rb_x + RB_W / 2 - 1.0, cbe_y + CBE_SIDE - 3.0, rb_x + RB_W / 2 + 1.0, cbe_y + CBE_SIDE - 1.0)
 rb_y = feed[1] - 0.13 - RB_L
-place(rppd(RB_W, RB_L), rb_x, rb_y)
+vb_end, _ = upright(RB_W, RB_L, rb_x, rb_y)
 stack(*feed, "Metal1", "TopMetal1")
 box("TopMetal1", feed[0], feed[1], cbe_x + 1.0, feed[3])
-vb = (rb_x + 0.02, rb_y - 0.43, rb_x + RB_W - 0.02, rb_y - 0.13)
-stack(*vb, "Metal1", "Metal2")
-box("Metal2", vb[0], vb[1] - 1.0, vb[2], vb[3])
-label("Metal2", "VB", (vb[0] + vb[2]) / 2, vb[1] - 0.5)
 
-# GATE CAPS AND DIVIDERS, RIGHT
-cg_x = ce_plate[2] + 0.7 + MIM_MARGIN
-cg0_y = ct0_y + CT_SIDES[0] - CG_SIDE
-cg1_y = ct1_y
-place(cmim(CG_SIDE), cg_x, cg0_y)
-place(cmim(CG_SIDE), cg_x, cg1_y)
-# bottom plates to C_E's plate
-box("Metal5", ce_plate[2] - 0.2, cg1_y + CG_SIDE, cg_x, cg0_y)
+# RREF beside RB with the VB ends joined, VT on TopMetal1 up past the sink to CVT
+vt_line = (feed[0] - TM1_GAP - 2.0 - 1.0, feed[0] - TM1_GAP - 1.0)
+rref_x = (vt_line[0] + vt_line[1]) / 2 - RREF_W / 2
+vb_ref, vt_end = upright(RREF_W, RREF_L, rref_x, rb_y)
+vt_pad = (vt_line[0], vt_end[1], vt_line[1], vt_end[1] + 2.0)
+stack(*vt_pad, "Metal1", "TopMetal1")
+vb = (vb_ref[0], vb_ref[1] - 1.0, vb_end[2], vb_end[3])
+box("Metal1", *vb_ref)
+box("Metal1", *vb_end)
+box("Metal2", *vb)
+cuts("Via1", *vb_ref)
+cuts("Via1", *vb_end)
+label("Metal2", "VB", (vb[0] + vb[2]) / 2, vb[1] + 0.5)
 
-# each switch's gate bar to its cap's top plate
-for mt in (mt0, mt1):
-    middle = (mt[1] + mt[3]) / 2
-    stack(mt[2] + 0.8, middle - 1.0, mt[2] + 2.8, middle + 1.0, "Metal2", "TopMetal1")
-    box("TopMetal1", mt[2] + 0.8, middle - 1.0, cg_x + 1.5, middle + 1.0)
-
-# dividers in a row beyond each gate cap, gate stack on the cap's top plate
-upper = max(ct0_y + CT_SIDES[0], cg0_y + CG_SIDE) + MIM_MARGIN + 0.7 + 1.0
-lower = min(ct1_y, cg1_y) - MIM_MARGIN - 0.7 - 1.0
-t0, ground0 = divider(cg_x - 1.0, upper)
-t1, ground1 = divider(cg_x - 1.0, lower)
-box("TopMetal1", cg_x - 2.0, cg0_y + CG_SIDE - 2.5, cg_x + 2.5, upper)
-box("TopMetal1", cg_x - 2.0, lower, cg_x + 2.5, cg1_y + 2.5)
-box("Metal5", cg_x + CG_SIDE - 1.0, cg0_y + CG_SIDE, ground0[2], ground0[1])
-box("Metal5", cg_x + CG_SIDE - 1.0, ground1[3], ground1[2], cg1_y)
-label("Metal2", "T0", *t0)
-label("Metal2", "T1", *t1)
+# CVT, ABOVE THE SINK
+cvt_y = trunk_top + 1.1
+cvt, cvt_top = mim(CVT_SIDE, vt_line[1] + 3.0 - CVT_SIDE, cvt_y)
+box("TopMetal1", vt_line[0], vt_pad[1], vt_line[1], cvt_top[1] + 2.0)
+# CVT's plate to the array's VSSC strap, above the trunk
+stack(-v_strap - 0.5, cvt[1] + 0.2, -v_strap + 0.5, ring_ys[-1] + 0.25, "Metal1", "Metal5")
+box("Metal5", cvt[2] - 0.1, cvt[1] + 0.2, -v_strap + 0.5, ring_ys[-1] + 0.25)
 
 drawing.write(OUTPUT)
