@@ -1,7 +1,7 @@
 AreaCoreOscillator core alone: device impedance at the line end of the base wire, trim code 1
 .include $ROOT/benches/wires.inc
-* the macro's rail at typical (LDO output 2.0 V), VB set for 8 mA in the core at tt
-.param vcc_core=2.0 vb_core=1.47
+* the macro's rail at typical (LDO output 2.0 V); VB 1.45 V at the pin behind rvb, 8.0 mA in the core at tt
+.param vcc_core=2.0 vb_core=1.52
 
 * RAIL AND BIAS FEED
 vcc vccs 0 dc {vcc_core}
