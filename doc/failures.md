@@ -183,6 +183,20 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
   collector's RF current keeps returning through the LDO's decoupling to VSS, so VCC carries about 0.27 V of
   6 GHz ripple at tt (osc).
 
+## Drawn core, second cut
+
+The second cut (emitter sink in place of RE, three-bit bank) passed DRC and LVS at its first run, so
+no rule or connection needed a mend. The note below is on what its wiring does to the core.
+
+- **The wiring takes 7.5 ohm of R_dev at tt.** core_alone at tt (VB 1.52 V behind 200 ohm) gives
+  -48.0 ohm on the schematic core, -47.2 ohm on the extracted devices without their wiring capacitance
+  and -40.5 ohm with it. The extraction holds 341.7 fF of wiring (274.7 fF in the first cut): 22.8 fF on
+  B (8.7 to VSSC), 67.6 on E (36.1 to VSSC), 27.8 on C and 17.9 on VT. Taking one net's wiring out of
+  the extracted netlist at a time gives back 2.6 ohm for B, 2.0 for E, 2.0 for D1 and D2 together and
+  0.5 for C. B's share sits in the array's base taps and tree and in RB's feed, which this cut keeps as
+  drawn. The worst corner is slow_hot, at -24.5 ohm against the row's -20 ohm (-40.5, -28.8, -24.5 and
+  -66.9 ohm at tt, slow_cold, slow_hot and fast_cold). Not fixed.
+
 ## Drawn bias
 
 - **The long PMOS fingers lay too far from the well tie** (DRC LU.a, 20 um). The 20 um fingers of PA,
