@@ -8,7 +8,8 @@ from kit import METALS, Drawing  # noqa: E402
 COLUMNS, ROWS = 4, 2            # npn13G2 cells of one emitter: four Nx=2 devices
 SINK_CELLS = 5                  # QT1 and QT2 (two cells each), then QR
 CBE_SIDE = 22.0                 # C_BE, base to emitter
-CE_SIDE = 23.8                  # C_E, emitter to VSSC
+CE_SIDE = 21.3                  # C_E, emitter to VSSC
+CE_ROOM = 23.8                  # C_E's place: the bank and C_BE are placed around this side
 CVT_SIDE = 25.0                 # the sink's base to VSSC
 RB_W, RB_L = 1.0, 8.0
 RC_W, RC_L = 16.0, 1.6
@@ -173,7 +174,7 @@ array_y = (ys[0] + RING_Y[0], ys[-1] + RING_Y[1])
 
 c_strap = array_x[1] + 0.25 + STRAP / 2      # collector straps, both sides
 v_strap = c_strap + STRAP / 2 + 1.1          # VSSC straps, Metal1, both sides
-bus_y = (-CE_SIDE / 2 - MIM_MARGIN, -CE_SIDE / 2 - MIM_MARGIN + 2.4)   # VSSC bus, in line with C_E's plate
+bus_y = (-CE_ROOM / 2 - MIM_MARGIN, -CE_ROOM / 2 - MIM_MARGIN + 2.4)   # VSSC bus, below C_E's plate
 
 # substrate rings: contacts on the horizontal edges only, the collector rows cross the vertical ones
 ring_ys = [ys[0] + RING_Y[0] + RING_WIDTH / 2] + [y + RING_Y[1] - RING_WIDTH / 2 for y in ys]
@@ -286,8 +287,12 @@ e_stack = (v_strap + 1.0, e_root[1] - TRUNK / 2, v_strap + 3.0, e_root[1] + TRUN
 box("Metal4", array_x[1], e_stack[1], e_stack[2], e_stack[3])
 stack(*e_stack, "Metal4", "TopMetal1")
 ce_x = e_stack[2] + PLATE_GAP + MIM_MARGIN
-ce_y = -CE_SIDE / 2
+ce_y = -CE_ROOM / 2
 ce_plate, ce_top = mim(CE_SIDE, ce_x, ce_y)
+# The bottom plate's Metal5 keeps C_E's full place, so that the bank, C_BE and the VT line
+# around it stay where they were drawn for a 23.8 um C_E.
+ce_plate = (ce_plate[0], ce_plate[1], ce_plate[0] + CE_ROOM + 2 * MIM_MARGIN, ce_plate[1] + CE_ROOM + 2 * MIM_MARGIN)
+box("Metal5", *ce_plate)
 box("TopMetal1", e_stack[0], e_stack[1], ce_top[0] + 1.0, e_stack[3])
 
 # VSSC BUS

@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 0 250 0 0 {name=l17 sig_type=std_logic lab=B}
 N 0 330 0 350 {lab=E}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l18 sig_type=std_logic lab=E}
 T {0.73 pF: its MIM corner sets half the reactance spread of 0.38 pF} -40 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=CE model=cap_cmim w=23.8u l=23.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=CE model=cap_cmim w=21.3u l=21.3u m=1 spiceprefix=X}
 N 200 270 200 250 {lab=E}
 C {devices/lab_pin.sym} 200 250 0 0 {name=l19 sig_type=std_logic lab=E}
 N 200 330 200 350 {lab=VSSC}
 C {devices/lab_pin.sym} 200 350 0 0 {name=l20 sig_type=std_logic lab=VSSC}
-T {0.85 pF fixed: code 0 with the bank off} 160 360 0 0 0.2 0.2 {}
+T {0.68 pF fixed: code 0 with the bank off} 160 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RREF w=1u l=4.6u model=rppd body=VSSC spiceprefix=X b=0 m=1}
 N 400 270 400 250 {lab=VB}
 C {devices/lab_pin.sym} 400 250 0 0 {name=l21 sig_type=std_logic lab=VB}
