@@ -1,5 +1,6 @@
 * Resonator on its line: th1, the DR series-inserted (R = 2 beta Z0 with beta = 1, Q0 1000),
-* th2 and a DC-blocked 50 ohm termination, each resistor with its thermal noise.
+* th2 and a DC-blocked 50 ohm termination, each resistor with its thermal noise. The block is 4.7 pF
+* (5.6 ohm at 6 GHz), so that RB charges it and the base within 10 ns of EN.
 .subckt resonator line
 xth1 line dr1 tline50 td={th1_deg/360/fres}
 rdr dr1 dr2 100
@@ -8,7 +9,7 @@ cdr dr1 dr2 {1/(2*3.141592653589793*fres*detune*0.1)}
 * no_resonator: the DR taken out of the line
 rout dr1 dr2 {1e-3 + with_dr*1e12}
 xth2 dr2 th2 tline50 td=20p
-cblk th2 term 10p
+cblk th2 term 4.7p
 rterm term termn 50
 vnr1 nr1s 0 dc 0 trrandom(2 {tsrc} 1.3p 1 0)
 rnr1 nr1s nr1 1k

@@ -70,12 +70,12 @@ C {devices/lab_pin.sym} 400 250 0 0 {name=l21 sig_type=std_logic lab=VB}
 N 400 330 400 350 {lab=VT}
 C {devices/lab_pin.sym} 400 350 0 0 {name=l22 sig_type=std_logic lab=VT}
 T {1.3 kohm: VB into the sink mirror, 0.35 mA} 360 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=RB w=1u l=8u model=rppd body=VSSC spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=RB w=1u l=5.6u model=rppd body=VSSC spiceprefix=X b=0 m=1}
 N 600 270 600 250 {lab=VB}
 C {devices/lab_pin.sym} 600 250 0 0 {name=l23 sig_type=std_logic lab=VB}
 N 600 330 600 350 {lab=B}
 C {devices/lab_pin.sym} 600 350 0 0 {name=l24 sig_type=std_logic lab=B}
-T {2 kohm: light base loading} 560 360 0 0 0.2 0.2 {}
+T {1.4 kohm: the board DC block charges in 7 ns} 560 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RC w=16u l=1.6u model=rppd body=VSSC spiceprefix=X b=0 m=1}
 N 800 270 800 250 {lab=VCC}
 C {devices/lab_pin.sym} 800 250 0 0 {name=l25 sig_type=std_logic lab=VCC}
