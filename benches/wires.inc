@@ -9,4 +9,4 @@
 * Chosen on the describing function (the model bench's trim search at four corners and eight codes):
 * the device line turns by at most 20 degrees from small signal to the balance, the balance lies
 * within 10 degrees of the resonance, G_eff >= 2.5, and R_dev at X_dev = 0 stays above -42 ohm.
-.param lprint=1.5n th1_deg=85
+.param lprint=0.9n th1_deg=85
