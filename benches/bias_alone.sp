@@ -4,11 +4,12 @@ AreaCoreOscillator bias block alone: the core current that VB sets in a replica 
 .param vcc_core=2.0 vc_buf=1.1
 
 * SUPPLY, REFERENCE AND ENABLE
-* ramped as in bias_mm: Newton from zero can find the block's zero-current state
-vsup vs 0 pwl(0 0 50n {vdd})
+* The DC values are the operating point's, solved by Newton from zero; the transient ramps the
+* rail, then EN at 100 ns.
+vsup vs 0 dc {vdd} pwl(0 0 50n {vdd})
 rsup vs vs1 0.1
 lvdd vs1 vddp {lvdd*bondwire}
-ven ens 0 pwl(0 0 100n 0 101.3n {vdd})
+ven ens 0 dc {vdd} pwl(0 0 100n 0 101.3n {vdd})
 ren ens en 50
 cen en 0 0.5p
 biref 0 iref i = 100u*min(1, max(0, (v(vs)-v(iref))/0.2))
@@ -50,11 +51,21 @@ xmb0 ibl ibl 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8
 * absolute temperature as a node, for the current at constant gm
 btk tk 0 v = temper + 273.15
 
-.save v(vb) v(vref) v(vbuf) v(vcas) v(tk) i(vsc) i(vbias)
+.save v(vb) v(vref) v(vbuf) v(vcas) v(tk) i(vsc) i(vbias) v(xbias.bi) v(xbias.cr2)
 
 .control
 set num_threads=1
-tran 0.5n 400n
+
+* NEWTON FROM ZERO
+op
+let vb_dc = v(vb)
+let vref_dc = v(vref)
+* kept as variables: the vectors stay in the operating point's plot
+set vb_op = "$&vb_dc"
+set vref_op = "$&vref_dc"
+
+* POWER-UP
+tran 0.2n 400n
 let icore = 1e3*i(vsc)
 let inorm = icore*300.15/v(tk)
 let ibias = 1e3*i(vbias)
@@ -64,11 +75,60 @@ let in_m = -1
 let vref_m = -1
 let vb_m = -1
 let ib_m = -1
+let vbuf_m = -1
+let vcas_m = -1
 meas tran ic_m avg icore from=300n to=400n
 meas tran in_m avg inorm from=300n to=400n
 meas tran vref_m avg v(vref) from=300n to=400n
 meas tran vb_m avg v(vb) from=300n to=400n
 meas tran ib_m avg ibias from=300n to=400n
+meas tran vbuf_m avg v(vbuf) from=300n to=400n
+meas tran vcas_m avg v(vcas) from=300n to=400n
+
+* worst base-collector bias: the cell's units (bases BI, collectors on VB) and QRB
+let vbc_cell = v(xbias.bi) - v(vb)
+let vbc_qrb = v(vbuf) - v(xbias.cr2)
+let vbc_a = 1
+let vbc_b = 1
+meas tran vbc_a avg vbc_cell from=300n to=400n
+meas tran vbc_b avg vbc_qrb from=300n to=400n
+let vbc_w = vbc_a
+if vbc_b > vbc_a
+  let vbc_w = vbc_b
+end
+
+* time from EN's edge to the last exit from the 5% band, and the peak over the final value
+let vbn = v(vb)/vb_m
+let vrn = v(vref)/vref_m
+let tb_lo = 100n
+let tb_hi = 100n
+let tr_lo = 100n
+let tr_hi = 100n
+let vb_pk = -1
+let vr_pk = -1
+meas tran tb_lo when vbn=0.95 cross=last
+meas tran tb_hi when vbn=1.05 cross=last
+meas tran tr_lo when vrn=0.95 cross=last
+meas tran tr_hi when vrn=1.05 cross=last
+meas tran vb_pk max vbn from=100n to=400n
+meas tran vr_pk max vrn from=100n to=400n
+let tb_5 = tb_lo
+if tb_hi > tb_lo
+  let tb_5 = tb_hi
+end
+let tr_5 = tr_lo
+if tr_hi > tr_lo
+  let tr_5 = tr_hi
+end
+let tb_ns = (tb_5 - 100n)*1e9
+let tr_ns = (tr_5 - 100n)*1e9
+let vb_os = 100*(vb_pk - 1)
+let vr_os = 100*(vr_pk - 1)
+let vb_op = $vb_op
+let vref_op = $vref_op
+let vb_dc_mv = 1e3*abs(vb_op - vb_m)
+let vref_dc_mv = 1e3*abs(vref_op - vref_m)
+
 if in_m > 0
   echo "icore_27c_ma = $&in_m"
 else
@@ -81,11 +141,19 @@ else
 end
 if vref_m > 0
   echo "vref_v = $&vref_m"
+  echo "vref_settle_ns = $&tr_ns"
+  echo "vref_overshoot_pct = $&vr_os"
+  echo "vref_op_v = $&vref_op"
+  echo "vref_state_mv = $&vref_dc_mv"
 else
   echo "vref_v = failed"
 end
 if vb_m > 0
   echo "vb_v = $&vb_m"
+  echo "vb_settle_ns = $&tb_ns"
+  echo "vb_overshoot_pct = $&vb_os"
+  echo "vb_op_v = $&vb_op"
+  echo "vb_state_mv = $&vb_dc_mv"
 else
   echo "vb_v = failed"
 end
@@ -93,6 +161,21 @@ if ib_m > 0
   echo "ibias_ma = $&ib_m"
 else
   echo "ibias_ma = failed"
+end
+if vbuf_m > 0
+  echo "vbuf_v = $&vbuf_m"
+else
+  echo "vbuf_v = failed"
+end
+if vcas_m > 0
+  echo "vcas_v = $&vcas_m"
+else
+  echo "vcas_v = failed"
+end
+if vbc_w < 0.5
+  echo "vbc_worst_v = $&vbc_w"
+else
+  echo "vbc_worst_v = failed"
 end
 .endc
 .end
