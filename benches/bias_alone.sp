@@ -1,7 +1,7 @@
 AreaCoreOscillator bias block alone: the core current that VB sets in a replica of the core's DC path
 .include $ROOT/benches/wires.inc
-* the core's rail held at the macro's typical LDO output, the buffer's collectors near their VCE
-.param vcc_core=2.0 vc_buf=1.1
+* the core's rail held near the macro's typical LDO output, the buffer's collectors near their VCE
+.param vcc_core=1.8 vc_buf=1.1
 
 * SUPPLY, REFERENCE AND ENABLE
 * The DC values are the operating point's, solved by Newton from zero; the transient ramps the
@@ -20,18 +20,24 @@ ciref iref 0 1p
 vbias vddp vddb 0
 xbias vddb 0 en iref vb vbuf vcas vref ibl vb aco_bias
 
-* CORE REPLICA
-* aco_core's DC path: RB, four Nx=2 devices, RE and RC, with the trim bank and caps left out
+* CORE DC PATH
+* aco_core's base feed and emitter current sink as drawn on its schematic: RB, Q1 to Q4 and RC, the
+* sink QT1 and QT2 over RT, and its reference QR over RR fed from VB through RREF. The trim bank and
+* the RF capacitors are left out; CVT stays, because it loads VB through RREF during start-up.
 vcc vccs 0 dc {vcc_core}
 xrc vccs cc 0 rppd w=16u l=1.6u m=1 b=0
-xrb vb bc 0 rppd w=1u l=8u m=1 b=0
+xrb vb bc 0 rppd w=1u l=5.6u m=1 b=0
 xq1 cc bc ec 0 npn13G2 Nx=2
 xq2 cc bc ec 0 npn13G2 Nx=2
 xq3 cc bc ec 0 npn13G2 Nx=2
 xq4 cc bc ec 0 npn13G2 Nx=2
-xre ec ecg 0 rppd w=12u l=3u m=1 b=0
-* ammeter in the replica's ground
-vsc ecg 0 0
+xqt1 ec vt et 0 npn13G2 Nx=2
+xqt2 ec vt et 0 npn13G2 Nx=2
+xrt et 0 0 rppd w=30u l=1u m=1 b=0
+xrref vb vt 0 rppd w=1u l=4.6u m=1 b=0
+xqr vt vt er 0 npn13G2 Nx=1
+xrr er 0 0 rppd w=1u l=2u m=1 b=0
+xcvt vt 0 cap_cmim w=25u l=25u m=1
 
 * NEXT STAGES
 * buffer input (aco_buf's base resistor, five Nx=2 devices and emitter resistors), its cascode
@@ -51,7 +57,7 @@ xmb0 ibl ibl 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8
 * absolute temperature as a node, for the current at constant gm
 btk tk 0 v = temper + 273.15
 
-.save v(vb) v(vref) v(vbuf) v(vcas) v(tk) i(vsc) i(vbias) v(xbias.bi) v(xbias.cr2)
+.save v(vb) v(vref) v(vbuf) v(vcas) v(tk) i(vcc) i(vbias) v(xbias.bi) v(xbias.cr2) v(vt) v(ec) v(cc) v(vccs)
 
 .control
 set num_threads=1
@@ -66,7 +72,8 @@ set vref_op = "$&vref_dc"
 
 * POWER-UP
 tran 0.2n 400n
-let icore = 1e3*i(vsc)
+* core current: the collectors' current, drawn from the rail
+let icore = -1e3*i(vcc)
 let inorm = icore*300.15/v(tk)
 let ibias = 1e3*i(vbias)
 * a failed meas leaves these sentinels, which print as failures
@@ -96,6 +103,19 @@ let vbc_w = vbc_a
 if vbc_b > vbc_a
   let vbc_w = vbc_b
 end
+
+* the core's sink runs with its base-collector junction forward: printed for the record
+let vbc_t = 1
+let vbc_sink = v(vt) - v(ec)
+meas tran vbc_t avg vbc_sink from=300n to=400n
+
+* the core's VCE on a rail of 2 VREF, as the LDO sets it, with the RC drop taken from the held rail
+let vce_m = -1
+let vrc = v(vccs) - v(cc)
+let vrc_m = -1
+meas tran vce_m avg v(ec) from=300n to=400n
+meas tran vrc_m avg vrc from=300n to=400n
+let vce_core = 2*vref_m - vrc_m - vce_m
 
 * time from EN's edge to the last exit from the 5% band, and the peak over the final value
 let vbn = v(vb)/vb_m
@@ -172,10 +192,20 @@ if vcas_m > 0
 else
   echo "vcas_v = failed"
 end
+if vce_m > 0
+  echo "vce_core_v = $&vce_core"
+else
+  echo "vce_core_v = failed"
+end
 if vbc_w < 0.5
   echo "vbc_worst_v = $&vbc_w"
 else
   echo "vbc_worst_v = failed"
+end
+if vbc_t < 1
+  echo "vbc_sink_v = $&vbc_t"
+else
+  echo "vbc_sink_v = failed"
 end
 .endc
 .end

@@ -16,11 +16,12 @@ C {devices/opin.sym} -400 -280 0 0 {name=p9 lab=IBL}
 C {devices/ipin.sym} -400 -240 0 0 {name=p10 lab=VBS}
 T {VBS: the cell's collectors and base feed, tied to VB at the top.
 The loop-gain bench breaks the loop between VB and VBS.} -480 -200 0 0 0.22 0.22 {}
-T {Core current: QA (4 units) and QB (16 units) share the base BI,
-their collectors on VBS. The amplifier holds EA = EB, so
-IB R1 = VT ln(4 IA / IB) and EA = IB RB = IA RA, with IA/IB near 36.
-VB = EA + VBE(QA) sets Ic(core) = (VB - VBE - Ib RB) / RE, near PTAT.
-VREF = 0.54 VB + 0.12 EA: 2 VREF less the core's RC and RE drops
+T {Core current: QA (2 units) and QB (18 units) share the base BI,
+their collectors on VBS. The amplifier holds EA = EB with RA = RB, so
+IA = IB, IB R1 = VT ln 9 and EA = IA RA = (RA / R1) VT ln 9.
+VB = EA + VBE(QA) feeds the core's sink reference through RREF, so the
+core current follows EA / RREF, near PTAT.
+VREF = 0.54 VB + 0.125 EA: 2 VREF less the core's RC drop and emitter
 leaves VCE(core) at 0.93 to 0.98 V over the corners.} -480 -120 0 0 0.22 0.22 {}
 
 C {devices/phv.sym} 0 -600 0 0 {name=MI1 w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u spiceprefix=X}
@@ -251,20 +252,20 @@ N 2900 -300 2940 -300 {lab=VSS}
 C {devices/lab_pin.sym} 2940 -300 0 1 {name=l_mdf2_b lab=VSS}
 T {floor} 2820 -238 0 0 0.22 0.22 {}
 
-C {devices/nhv.sym} 3240 -300 0 0 {name=MFL w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u spiceprefix=X}
-N 3260 -330 3260 -350 {lab=VDD}
-C {devices/lab_pin.sym} 3260 -350 3 0 {name=l_mfl_d lab=VDD}
+C {devices/nhv.sym} 3240 -300 0 0 {name=MFL w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
+N 3260 -330 3260 -350 {lab=G2}
+C {devices/lab_pin.sym} 3260 -350 3 0 {name=l_mfl_d lab=G2}
 N 3220 -300 3200 -300 {lab=VF}
 C {devices/lab_pin.sym} 3200 -300 0 0 {name=l_mfl_g lab=VF}
 N 3260 -270 3260 -250 {lab=VB}
 C {devices/lab_pin.sym} 3260 -250 1 0 {name=l_mfl_s lab=VB}
 N 3260 -300 3300 -300 {lab=VSS}
 C {devices/lab_pin.sym} 3300 -300 0 1 {name=l_mfl_b lab=VSS}
-T {start: lifts VB to about 1 V, so the cell
-has no zero-current state; off once the loop
-holds VB (0.3 nA at tt)} 3180 -238 0 0 0.22 0.22 {}
+T {start: pulls G2 down while VB is under
+the floor, so the helper lifts VB and the cell
+has no zero-current state; off once the loop holds VB} 3180 -238 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QA[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QA[1:0] model=npn13G2 spiceprefix=X Nx=1}
 N 20 -30 20 -50 {lab=VBS}
 C {devices/lab_pin.sym} 20 -50 3 0 {name=l_qa_c lab=VBS}
 N -20 0 -40 0 {lab=BI}
@@ -273,9 +274,9 @@ N 20 30 20 50 {lab=EA}
 C {devices/lab_pin.sym} 20 50 1 0 {name=l_qa_e lab=EA}
 N 20 0 60 0 {lab=VSS}
 C {devices/lab_pin.sym} 60 0 0 1 {name=l_qa_s lab=VSS}
-T {4 units, 100 uA each} -60 62 0 0 0.22 0.22 {}
+T {2 units, 50 uA each} -60 62 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/npn13G2.sym} 360 0 0 0 {name=QB[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 360 0 0 0 {name=QB[17:0] model=npn13G2 spiceprefix=X Nx=1}
 N 380 -30 380 -50 {lab=VBS}
 C {devices/lab_pin.sym} 380 -50 3 0 {name=l_qb_c lab=VBS}
 N 340 0 320 0 {lab=BI}
@@ -284,8 +285,8 @@ N 380 30 380 50 {lab=EB1}
 C {devices/lab_pin.sym} 380 50 1 0 {name=l_qb_e lab=EB1}
 N 380 0 420 0 {lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l_qb_s lab=VSS}
-T {16 units at 0.7 uA: density 1/144 of QA.
-Four and sixteen draws keep dVBE within 1.5 mV} 300 62 0 0 0.22 0.22 {}
+T {18 units at 5.5 uA: density 1/9 of QA.
+The two QA units sit in the middle of the row} 300 62 0 0 0.22 0.22 {}
 
 C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RF w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 720 -30 720 -50 {lab=VBS}
@@ -307,35 +308,27 @@ C {devices/lab_pin.sym} 1140 0 0 1 {name=l_msb_b lab=VSS}
 T {8 uA through RF: reverse VBC also at
 fast_cold, where the base current is small} 1020 62 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=R1[1:0] w=1u l=23.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 1440 -30 1440 -50 {lab=R1M,EB1}
-C {devices/lab_pin.sym} 1440 -50 3 0 {name=l_r1_p lab=R1M,EB1}
-N 1440 30 1440 50 {lab=EB,R1M}
-C {devices/lab_pin.sym} 1440 50 1 0 {name=l_r1_m lab=EB,R1M}
-T {12.2 k: IB = 136 mV / R1 = 11 uA} 1380 62 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=R1 w=2u l=4.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1440 -30 1440 -50 {lab=EB1}
+C {devices/lab_pin.sym} 1440 -50 3 0 {name=l_r1_p lab=EB1}
+N 1440 30 1440 50 {lab=EB}
+C {devices/lab_pin.sym} 1440 50 1 0 {name=l_r1_m lab=EB}
+T {0.6 k: IB = 57 mV / R1 = 100 uA.
+Its length sets the core current} 1380 62 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CR1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-N 1800 -30 1800 -50 {lab=EB1}
-C {devices/lab_pin.sym} 1800 -50 3 0 {name=l_cr1_0 lab=EB1}
-N 1800 30 1800 50 {lab=EB}
-C {devices/lab_pin.sym} 1800 50 1 0 {name=l_cr1_1 lab=EB}
-T {0.94 pF across R1: takes the cell's gain
-down above 10 MHz, loop phase margin} 1740 62 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 2160 0 0 0 {name=RB w=1u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 2160 -30 2160 -50 {lab=EB}
+C {devices/lab_pin.sym} 2160 -50 3 0 {name=l_rb_p lab=EB}
+N 2160 30 2160 50 {lab=VSS}
+C {devices/lab_pin.sym} 2160 50 1 0 {name=l_rb_m lab=VSS}
+T {6.2 k: EB = IB RB = 0.62 V} 2100 62 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/rppd.sym} 2160 0 0 0 {name=RB[8:0] w=1u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 2160 -30 2160 -50 {lab=NB[8:1],EB}
-C {devices/lab_pin.sym} 2160 -50 3 0 {name=l_rb_p lab=NB[8:1],EB}
-N 2160 30 2160 50 {lab=VSS,NB[8:1]}
-C {devices/lab_pin.sym} 2160 50 1 0 {name=l_rb_m lab=VSS,NB[8:1]}
-T {56 k: EB = IB RB = 0.63 V} 2100 62 0 0 0.22 0.22 {}
-
-C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=RA[3:0] w=1u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=RA w=1u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 2520 -30 2520 -50 {lab=EA}
 C {devices/lab_pin.sym} 2520 -50 3 0 {name=l_ra_p lab=EA}
 N 2520 30 2520 50 {lab=VSS}
 C {devices/lab_pin.sym} 2520 50 1 0 {name=l_ra_m lab=VSS}
-T {4 units in parallel, 1.57 k:
-IA = 36 IB, Ic(core) 7.9 mA at tt} 2460 62 0 0 0.22 0.22 {}
+T {as RB, beside it: IA = IB} 2460 62 0 0 0.22 0.22 {}
 
 C {sg13g2_pr/cap_cmim.sym} 2880 0 0 0 {name=CEA model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 N 2880 -30 2880 -50 {lab=EA}
@@ -344,7 +337,7 @@ N 2880 30 2880 50 {lab=VSS}
 C {devices/lab_pin.sym} 2880 50 1 0 {name=l_cea_1 lab=VSS}
 T {EA decoupling} 2820 62 0 0 0.22 0.22 {}
 
-C {devices/phv.sym} 0 300 0 0 {name=MEA w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u spiceprefix=X}
+C {devices/phv.sym} 0 300 0 0 {name=MEA w=120u l=1u ng=12 as=24.3p ad=22.8p ps=134.86u pd=124.56u spiceprefix=X}
 N 20 270 20 250 {lab=DA}
 C {devices/lab_pin.sym} 20 250 3 0 {name=l_mea_d lab=DA}
 N -20 300 -40 300 {lab=EA}
@@ -353,10 +346,10 @@ N 20 330 20 350 {lab=TPA}
 C {devices/lab_pin.sym} 20 350 1 0 {name=l_mea_s lab=TPA}
 N 20 300 60 300 {lab=VDD}
 C {devices/lab_pin.sym} 60 300 0 1 {name=l_mea_b lab=VDD}
-T {pair on the emitters: 240 um for
-0.7% of core current in offset} -60 362 0 0 0.22 0.22 {}
+T {pair on the emitters: 120 um for
+1% of core current in offset} -60 362 0 0 0.22 0.22 {}
 
-C {devices/phv.sym} 360 300 0 0 {name=MEB w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u spiceprefix=X}
+C {devices/phv.sym} 360 300 0 0 {name=MEB w=120u l=1u ng=12 as=24.3p ad=22.8p ps=134.86u pd=124.56u spiceprefix=X}
 N 380 270 380 250 {lab=DB}
 C {devices/lab_pin.sym} 380 250 3 0 {name=l_meb_d lab=DB}
 N 340 300 320 300 {lab=EB}
@@ -382,7 +375,7 @@ N 1080 330 1080 350 {lab=TPB}
 C {devices/lab_pin.sym} 1080 350 1 0 {name=l_rpb_m lab=TPB}
 T {as RPA} 1020 362 0 0 0.22 0.22 {}
 
-C {devices/nhv.sym} 1440 300 0 0 {name=MDA w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u spiceprefix=X}
+C {devices/nhv.sym} 1440 300 0 0 {name=MDA w=16u l=0.5u ng=2 as=4.24p ad=3.04p ps=25.06u pd=16.76u spiceprefix=X}
 N 1460 270 1460 250 {lab=DA}
 C {devices/lab_pin.sym} 1460 250 3 0 {name=l_mda_d lab=DA}
 N 1420 300 1400 300 {lab=DA}
@@ -393,7 +386,7 @@ N 1460 300 1500 300 {lab=VSS}
 C {devices/lab_pin.sym} 1500 300 0 1 {name=l_mda_b lab=VSS}
 T {NMOS mirror A} 1380 362 0 0 0.22 0.22 {}
 
-C {devices/nhv.sym} 1800 300 0 0 {name=MN3 w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u spiceprefix=X}
+C {devices/nhv.sym} 1800 300 0 0 {name=MN3 w=16u l=0.5u ng=2 as=4.24p ad=3.04p ps=25.06u pd=16.76u spiceprefix=X}
 N 1820 270 1820 250 {lab=G2}
 C {devices/lab_pin.sym} 1820 250 3 0 {name=l_mn3_d lab=G2}
 N 1780 300 1760 300 {lab=DA}
@@ -404,7 +397,7 @@ N 1820 300 1860 300 {lab=VSS}
 C {devices/lab_pin.sym} 1860 300 0 1 {name=l_mn3_b lab=VSS}
 T {NMOS mirror A: sinks from G2} 1740 362 0 0 0.22 0.22 {}
 
-C {devices/nhv.sym} 2160 300 0 0 {name=MDB w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u spiceprefix=X}
+C {devices/nhv.sym} 2160 300 0 0 {name=MDB w=16u l=0.5u ng=2 as=4.24p ad=3.04p ps=25.06u pd=16.76u spiceprefix=X}
 N 2180 270 2180 250 {lab=DB}
 C {devices/lab_pin.sym} 2180 250 3 0 {name=l_mdb_d lab=DB}
 N 2140 300 2120 300 {lab=DB}
@@ -415,7 +408,7 @@ N 2180 300 2220 300 {lab=VSS}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l_mdb_b lab=VSS}
 T {NMOS mirror B} 2100 362 0 0 0.22 0.22 {}
 
-C {devices/nhv.sym} 2520 300 0 0 {name=MN4 w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u spiceprefix=X}
+C {devices/nhv.sym} 2520 300 0 0 {name=MN4 w=16u l=0.5u ng=2 as=4.24p ad=3.04p ps=25.06u pd=16.76u spiceprefix=X}
 N 2540 270 2540 250 {lab=DM}
 C {devices/lab_pin.sym} 2540 250 3 0 {name=l_mn4_d lab=DM}
 N 2500 300 2480 300 {lab=DB}
@@ -426,35 +419,35 @@ N 2540 300 2580 300 {lab=VSS}
 C {devices/lab_pin.sym} 2580 300 0 1 {name=l_mn4_b lab=VSS}
 T {NMOS mirror B} 2460 362 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/rppd.sym} 2880 300 0 0 {name=RDA w=2u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2880 300 0 0 {name=RDA w=2u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 2880 270 2880 250 {lab=SDA}
 C {devices/lab_pin.sym} 2880 250 3 0 {name=l_rda_p lab=SDA}
 N 2880 330 2880 350 {lab=VSS}
 C {devices/lab_pin.sym} 2880 350 1 0 {name=l_rda_m lab=VSS}
-T {5.2 k: 0.3 V degeneration} 2820 362 0 0 0.22 0.22 {}
+T {2.6 k degeneration} 2820 362 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/rppd.sym} 3240 300 0 0 {name=RN3 w=2u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3240 300 0 0 {name=RN3 w=2u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 3240 270 3240 250 {lab=SN3}
 C {devices/lab_pin.sym} 3240 250 3 0 {name=l_rn3_p lab=SN3}
 N 3240 330 3240 350 {lab=VSS}
 C {devices/lab_pin.sym} 3240 350 1 0 {name=l_rn3_m lab=VSS}
 T {as RDA} 3180 362 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/rppd.sym} 3600 300 0 0 {name=RDB w=2u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3600 300 0 0 {name=RDB w=2u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 3600 270 3600 250 {lab=SDB}
 C {devices/lab_pin.sym} 3600 250 3 0 {name=l_rdb_p lab=SDB}
 N 3600 330 3600 350 {lab=VSS}
 C {devices/lab_pin.sym} 3600 350 1 0 {name=l_rdb_m lab=VSS}
 T {as RDA} 3540 362 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/rppd.sym} 3960 300 0 0 {name=RN4 w=2u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3960 300 0 0 {name=RN4 w=2u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 3960 270 3960 250 {lab=SN4}
 C {devices/lab_pin.sym} 3960 250 3 0 {name=l_rn4_p lab=SN4}
 N 3960 330 3960 350 {lab=VSS}
 C {devices/lab_pin.sym} 3960 350 1 0 {name=l_rn4_m lab=VSS}
 T {as RDA} 3900 362 0 0 0.22 0.22 {}
 
-C {devices/phv.sym} 4320 300 0 0 {name=MP4 w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u spiceprefix=X}
+C {devices/phv.sym} 4320 300 0 0 {name=MP4 w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u spiceprefix=X}
 N 4340 270 4340 250 {lab=DM}
 C {devices/lab_pin.sym} 4340 250 3 0 {name=l_mp4_d lab=DM}
 N 4300 300 4280 300 {lab=DM}
@@ -465,7 +458,7 @@ N 4340 300 4380 300 {lab=VDD}
 C {devices/lab_pin.sym} 4380 300 0 1 {name=l_mp4_b lab=VDD}
 T {PMOS mirror} 4260 362 0 0 0.22 0.22 {}
 
-C {devices/phv.sym} 4680 300 0 0 {name=MP5 w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u spiceprefix=X}
+C {devices/phv.sym} 4680 300 0 0 {name=MP5 w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u spiceprefix=X}
 N 4700 270 4700 250 {lab=G2}
 C {devices/lab_pin.sym} 4700 250 3 0 {name=l_mp5_d lab=G2}
 N 4660 300 4640 300 {lab=DM}
@@ -476,14 +469,14 @@ N 4700 300 4740 300 {lab=VDD}
 C {devices/lab_pin.sym} 4740 300 0 1 {name=l_mp5_b lab=VDD}
 T {PMOS mirror: sources into G2} 4620 362 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/rppd.sym} 5040 300 0 0 {name=RP4 w=2u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5040 300 0 0 {name=RP4 w=2u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 5040 270 5040 250 {lab=VDD}
 C {devices/lab_pin.sym} 5040 250 3 0 {name=l_rp4_p lab=VDD}
 N 5040 330 5040 350 {lab=SP4}
 C {devices/lab_pin.sym} 5040 350 1 0 {name=l_rp4_m lab=SP4}
-T {4.2 k: 0.25 V degeneration} 4980 362 0 0 0.22 0.22 {}
+T {2.1 k degeneration} 4980 362 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/rppd.sym} 5400 300 0 0 {name=RP5 w=2u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5400 300 0 0 {name=RP5 w=2u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 5400 270 5400 250 {lab=VDD}
 C {devices/lab_pin.sym} 5400 250 3 0 {name=l_rp5_p lab=VDD}
 N 5400 330 5400 350 {lab=SP5}
@@ -509,12 +502,12 @@ N 360 630 360 650 {lab=S2}
 C {devices/lab_pin.sym} 360 650 1 0 {name=l_rs2_m lab=S2}
 T {115 ohm: limits the start-up surge} 300 662 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/cap_cmim.sym} 720 600 0 0 {name=CC model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 600 0 0 {name=CC model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
 N 720 570 720 550 {lab=G2}
 C {devices/lab_pin.sym} 720 550 3 0 {name=l_cc_0 lab=G2}
 N 720 630 720 650 {lab=VB}
 C {devices/lab_pin.sym} 720 650 1 0 {name=l_cc_1 lab=VB}
-T {0.3 pF Miller around MP2} 660 662 0 0 0.22 0.22 {}
+T {45 fF Miller around MP2} 660 662 0 0 0.22 0.22 {}
 
 C {sg13g2_pr/rppd.sym} 1080 600 0 0 {name=RBL[1:0] w=0.5u l=45u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1080 570 1080 550 {lab=NL,VB}
@@ -653,3 +646,29 @@ C {devices/lab_pin.sym} 3620 950 1 0 {name=l_mnv_s lab=VSS}
 N 3620 900 3660 900 {lab=VSS}
 C {devices/lab_pin.sym} 3660 900 0 1 {name=l_mnv_b lab=VSS}
 T {one VGS under VCAS} 3540 962 0 0 0.22 0.22 {}
+
+C {devices/phv.sym} 0 1200 0 0 {name=ML w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
+N 20 1170 20 1150 {lab=G2}
+C {devices/lab_pin.sym} 20 1150 3 0 {name=l_ml_d lab=G2}
+N -20 1200 -40 1200 {lab=DL}
+C {devices/lab_pin.sym} -40 1200 0 0 {name=l_ml_g lab=DL}
+N 20 1230 20 1250 {lab=PI}
+C {devices/lab_pin.sym} 20 1250 1 0 {name=l_ml_s lab=PI}
+N 20 1200 60 1200 {lab=VDD}
+C {devices/lab_pin.sym} 60 1200 0 1 {name=l_ml_b lab=VDD}
+T {soft start: holds G2 near PI
+and lets go as DL rises} -60 1262 0 0 0.22 0.22 {}
+
+C {sg13g2_pr/rppd.sym} 360 1200 0 0 {name=RD[1:0] w=0.5u l=47.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 360 1170 360 1150 {lab=ND,EN}
+C {devices/lab_pin.sym} 360 1150 3 0 {name=l_rd_p lab=ND,EN}
+N 360 1230 360 1250 {lab=DL,ND}
+C {devices/lab_pin.sym} 360 1250 1 0 {name=l_rd_m lab=DL,ND}
+T {55 k in two units} 300 1262 0 0 0.22 0.22 {}
+
+C {sg13g2_pr/cap_cmim.sym} 720 1200 0 0 {name=CD model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+N 720 1170 720 1150 {lab=DL}
+C {devices/lab_pin.sym} 720 1150 3 0 {name=l_cd_0 lab=DL}
+N 720 1230 720 1250 {lab=VSS}
+C {devices/lab_pin.sym} 720 1250 1 0 {name=l_cd_1 lab=VSS}
+T {0.3 pF: DL lags EN by 15 ns} 660 1262 0 0 0.22 0.22 {}
