@@ -5,9 +5,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import Drawing  # noqa: E402
 
 # PTAT ROW
-# one row of kit npn13G2 cells: QA at the 4th, 8th, 13th and 17th place, QB elsewhere, so both share
-# the row's centre; a dummy at each end
-ROW = "DBBBABBBABBBBABBBABBBD"
+# one row of kit npn13G2 cells: QA at the 9th and 14th place, QB elsewhere, so both share the row's
+# centre; a dummy at each end
+ROW = "DBBBBBBBABBBBABBBBBBBD"
 PITCH_X = 5.8
 RING_X, RING_Y = (-3.15, 3.15), (-3.13, 3.58)   # ring outer edge in the kit cell
 RING_WIDTH = 0.5
@@ -24,11 +24,10 @@ RISER_COLUMNS = {"EB1": 1, "EA": 8, "BI": 12}
 # RESISTOR ROWS
 # each unit: width, length, top net, bottom net; None is a dummy, shorted to VSS. Adjacent pads of
 # one net are joined on Metal1; nets named here stay in their row.
-CELL_UNITS = [None, ("EB", "NB1"), ("NB2", "NB1"), "RA", ("NB2", "NB3"), ("EB1", "R1M"), ("NB4", "NB3"),
-              "RA", ("NB4", "NB5"), "RA", ("NB6", "NB5"), ("EB", "R1M"), ("NB6", "NB7"), "RA",
-              ("NB8", "NB7"), ("NB8", "VSS"), None]
-CELL_W, CELL_GAP = 1.0, 1.2
-R1_L, RB_L = 23.4, 24.0
+# RB is turned over, so its EB pad meets R1's on the bottom edge.
+CELL_UNITS = [(1.0, 24.0, None, None), (1.0, 24.0, "EA", "VSS"), (1.0, 24.0, "VSS", "EB"),
+              (2.0, 4.6, "EB1", "EB"), (1.0, 24.0, None, None)]
+CELL_GAP = 1.2
 # VBS down to VREF, VREF up to EA, VREF down to VSS: top net, bottom net
 DIVIDER = [("VBS", "NV1"), ("NV2", "NV1"), ("NV2", "VREF")]
 DIVIDER += [(("NE%d" % k if k else "EA"), ("NE%d" % (k + 1) if k < 12 else "VREF")) if k % 2 == 0 else
@@ -38,25 +37,25 @@ DIVIDER_L = [25.0] * 16 + [24.1] * 5
 DIVIDER_W, DIVIDER_GAP = 0.5, 1.2
 SINGLES = [(0.5, 10.0, "VBS", "BI"), (0.5, 45.0, "VB", "NL"), (0.5, 45.0, "VSS", "NL"),
            (0.5, 48.5, "GB2", "VBUF"), (2.0, 30.08, "ER2", "VSS"), (0.5, 28.34, "VBUF", "VSS"),
-           (0.5, 19.2, "VCAS", "VN"), (2.0, 40.0, None, None), (2.0, 40.0, "SN3", "VSS"),
-           (2.0, 40.0, "SDA", "VSS"), (2.0, 40.0, "SDB", "VSS"), (2.0, 40.0, "SN4", "VSS"),
-           (2.0, 40.0, None, None)]
+           (0.5, 19.2, "VCAS", "VN"), (0.5, 47.5, "EN", "ND"), (0.5, 47.5, "DL", "ND"),
+           (2.0, 20.0, None, None), (2.0, 20.0, "SN3", "VSS"), (2.0, 20.0, "SDA", "VSS"),
+           (2.0, 20.0, "SDB", "VSS"), (2.0, 20.0, "SN4", "VSS"), (2.0, 20.0, None, None)]
 SINGLE_GAP = 1.6
-LOCAL = ("NB1", "NB8", "NV", "NE", "NZ", "NL")
+LOCAL = ("ND", "NV", "NE", "NZ", "NL")
 RES_BOTTOM = 6.2
 # above the PMOS row: degeneration, every pad down to the top channel
-TOP_UNITS = [(2.0, 32.0, "VDD", "SP4"), (2.0, 32.0, "VDD", "SP5"), (4.0, 1.5, "VDD", "S2"),
+TOP_UNITS = [(2.0, 16.0, "VDD", "SP4"), (2.0, 16.0, "VDD", "SP5"), (4.0, 1.5, "VDD", "S2"),
              (4.0, 3.2, "TP", "TPA"), (4.0, 3.2, "TP", "TPB")]
 TOP_GAP = 2.0
 
 # MOS ROWS
 # name, width, length, fingers, gate, drain, source; the drain is on the channel side
-NMOS = [("MN3", 32, 1, 4, "DA", "G2", "SN3"), ("MDA", 32, 1, 4, "DA", "DA", "SDA"),
-        ("MDB", 32, 1, 4, "DB", "DB", "SDB"), ("MN4", 32, 1, 4, "DB", "DM", "SN4"),
+NMOS = [("MN3", 16, 0.5, 2, "DA", "G2", "SN3"), ("MDA", 16, 0.5, 2, "DA", "DA", "SDA"),
+        ("MDB", 16, 0.5, 2, "DB", "DB", "SDB"), ("MN4", 16, 0.5, 2, "DB", "DM", "SN4"),
         ("MSB", 16, 20, 1, "IREF", "BI", "SNC"), ("MIN", 20, 2, 2, "IREF", "IREF", "VSS"),
         ("MINC", 10, 2, 1, "IREF", "PI", "SNC"), ("MINS", 10, 0.5, 2, "EN", "SNC", "VSS"),
         ("MDF1", 2, 1, 1, "VF", "VF", "VF2"), ("MDF2", 2, 1, 1, "VF2", "VF2", "VSS"),
-        ("MFL", 20, 0.5, 2, "VF", "VDD", "VB"),
+        ("MFL", 1, 1.5, 1, "VF", "G2", "VB"),
         ("HBT", None, None, None, None, None, None),        # QRB stands here
         ("MG2", 4, 0.5, 1, "VGB", "VGB", "GB2"), ("MC2", 20, 0.5, 4, "VGB", "X2", "CR2"),
         ("MH2", 20, 0.5, 4, "X2", "VDD", "VBUF"), ("MNV", 9, 0.45, 3, "VN", "VN", "VSS"),
@@ -64,8 +63,9 @@ NMOS = [("MN3", 32, 1, 4, "DA", "G2", "SN3"), ("MDA", 32, 1, 4, "DA", "DA", "SDA
         ("MOB2", 1, 0.5, 1, "ENB", "VBUF", "VSS"), ("MOX2", 2, 0.5, 1, "ENB", "X2", "VSS"),
         ("MOC", 2, 0.5, 1, "ENB", "VCAS", "VSS"), ("MOI", 1, 0.5, 1, "ENB", "IBL", "VSS")]
 SMALL_HBTS = [("CR2", "VBUF", "ER2")]       # collector, base, emitter
-PMOS = [("MEA", 240, 1, 24, "EA", "DA", "TPA"), ("MEB", 240, 1, 24, "EB", "DB", "TPB"),
-        ("MP4", 16, 1, 2, "DM", "DM", "SP4"), ("MP5", 16, 1, 2, "DM", "G2", "SP5"),
+PMOS = [("MEA", 120, 1, 12, "EA", "DA", "TPA"), ("MEB", 120, 1, 12, "EB", "DB", "TPB"),
+        ("MP4", 8, 0.5, 1, "DM", "DM", "SP4"), ("MP5", 8, 0.5, 1, "DM", "G2", "SP5"),
+        ("ML", 4, 0.5, 1, "DL", "G2", "PI"),
         ("MP2", 160, 0.5, 16, "G2", "VB", "S2"), ("MPT", 48, 1, 12, "PI", "TP", "VDD"),
         ("MPI", 20, 1, 5, "PI", "PI", "VDD"), ("MPB", 40, 1, 10, "PI", "X2", "VDD"),
         ("MPV", 60, 1, 15, "PI", "VCAS", "VDD"), ("MPL", 8, 1, 2, "PI", "IBL", "VDD"),
@@ -78,8 +78,8 @@ HBT_GAP = 3.0
 
 # CAPACITORS
 # name, side, top plate, bottom plate
-CAPS = [("CKP", 14.0, "PI", "ENB"), ("CR1", 25.0, "EB1", "EB"), ("CEA", 10.0, "EA", "VSS"),
-        ("CC", 14.0, "G2", "VB"), ("CREF", 5.0, "VREF", "VSS"), ("CX2", 36.0, "X2", "VSS")]
+CAPS = [("CKP", 14.0, "PI", "ENB"), ("CEA", 10.0, "EA", "VSS"), ("CC", 5.5, "G2", "VB"),
+        ("CREF", 5.0, "VREF", "VSS"), ("CD", 14.0, "DL", "VSS"), ("CX2", 36.0, "X2", "VSS")]
 CAP_GAP = 3.0
 MIM_MARGIN = 0.6
 
@@ -91,15 +91,15 @@ TRACK_W = 0.6
 WIDE = {"VDD": 2, "VSS": 2}
 STUB_W = 0.5
 LINK_W = 0.6
-CHANNEL_R = ["NB3/NB5/NB7/VREF/BI/VBUF/VN", "R1M"]
-CHANNEL_B = ["VBS", "EB1", "EA", "BI", "EB", "NB2/NB4/NB6", "VREF", "VB", "GB2", "ER2", "VBUF", "VCAS",
+CHANNEL_R = ["VREF/BI/VBUF/VN", "EB"]
+CHANNEL_B = ["VBS", "EB1", "EA", "BI", "EB", "VREF", "VB", "GB2", "ER2", "VBUF", "VCAS", "EN", "DL",
              "SN3", "SDA", "SDB", "SN4", "SNC", "VF2", "CR2", "VSS"]
 # nets pinned only from the NMOS row lowest, only from the PMOS row highest
-CHANNEL_A = ["IREF", "BI", "SNC", "VF2", "VN", "VBUF", "VDD", "EN", "VF", "VGB", "ENB", "X2", "PI", "IBL",
-             "VCAS", "VB", "DA", "DB", "DM", "G2", "EA", "EB", "TP"]
-CHANNEL_T = ["VDD", "TPA", "TPB", "SP4", "SP5", "S2", "TP", "PI", "ENB", "EB1", "EB", "EA", "G2", "VB",
-             "VREF", "X2", "VSS"]
-LINK_SHIFT = {"VDD": 1.0, "VN": 1.0, "ENB": 1.0}                 # nudges of a link's x, where two would meet
+CHANNEL_A = ["IREF", "BI", "SNC", "VF2", "VN", "VBUF", "VDD", "EN", "VF", "VGB", "ENB", "X2", "IBL", "PI",
+             "VCAS", "VB", "DA", "DB", "DM", "G2", "DL", "EA", "EB", "TP"]
+CHANNEL_T = ["VDD", "TPA", "TPB", "SP4", "SP5", "S2", "TP", "PI", "ENB", "EA", "G2", "VB", "VREF", "DL",
+             "X2", "VSS"]
+LINK_SHIFT = {"VDD": 1.0, "VN": 1.0, "ENB": 1.0, "EA": 1.0}                 # nudges of a link's x, where two would meet
 PORT_CHANNEL = {"VDD": "T", "VSS": "B", "EN": "A", "IREF": "A", "VB": "B", "VBUF": "B",
                 "VCAS": "A", "VREF": "B", "IBL": "A", "VBS": "B"}
 
@@ -296,15 +296,7 @@ stack(riser["BI"] - 0.3, BASE_BUS[0], riser["BI"] + 0.3, BASE_BUS[1], "Metal2", 
 pin("B", "BI", riser["BI"], BASE_BUS[0], "Metal4")
 
 # CELL RESISTORS
-# RB in series, R1 in series, RA in parallel, interleaved about the row's middle
-cell_units = []
-for unit in CELL_UNITS:
-    if unit is None:
-        cell_units.append((CELL_W, RB_L, None, None))
-    elif unit == "RA":
-        cell_units.append((CELL_W, RB_L, "EA", "VSS"))
-    else:
-        cell_units.append((CELL_W, R1_L if unit[1] == "R1M" else RB_L) + unit)
+cell_units = CELL_UNITS
 left = resistor_row(cell_units, right_strap[1] + 3.0, RES_BOTTOM, CELL_GAP) + 3.0
 
 # VREF DIVIDER AND SINGLE RESISTORS
