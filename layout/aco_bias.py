@@ -65,7 +65,7 @@ NMOS = [("MN3", 16, 0.5, 2, "DA", "G2", "SN3"), ("MDA", 16, 0.5, 2, "DA", "DA", 
 SMALL_HBTS = [("CR2", "VBUF", "ER2")]       # collector, base, emitter
 PMOS = [("MEA", 120, 1, 12, "EA", "DA", "TPA"), ("MEB", 120, 1, 12, "EB", "DB", "TPB"),
         ("MP4", 8, 0.5, 1, "DM", "DM", "SP4"), ("MP5", 8, 0.5, 1, "DM", "G2", "SP5"),
-        ("ML", 4, 0.5, 1, "DL", "G2", "PI"),
+        ("ML", 24, 0.5, 3, "DL", "G2", "PI"),
         ("MP2", 160, 0.5, 16, "G2", "VB", "S2"), ("MPT", 48, 1, 12, "PI", "TP", "VDD"),
         ("MPI", 20, 1, 5, "PI", "PI", "VDD"), ("MPB", 40, 1, 10, "PI", "X2", "VDD"),
         ("MPV", 60, 1, 15, "PI", "VCAS", "VDD"), ("MPL", 8, 1, 2, "PI", "IBL", "VDD"),
@@ -78,7 +78,7 @@ HBT_GAP = 3.0
 
 # CAPACITORS
 # name, side, top plate, bottom plate
-CAPS = [("CKP", 14.0, "PI", "ENB"), ("CEA", 10.0, "EA", "VSS"), ("CC", 5.5, "G2", "VB"),
+CAPS = [("CKP", 14.0, "PI", "ENB"), ("CEA", 10.0, "EA", "VSS"), ("CC", 5.0, "G2", "VB"),
         ("CREF", 5.0, "VREF", "VSS"), ("CD", 14.0, "DL", "VSS"), ("CX2", 36.0, "X2", "VSS")]
 CAP_GAP = 3.0
 MIM_MARGIN = 0.6

@@ -502,12 +502,12 @@ N 360 630 360 650 {lab=S2}
 C {devices/lab_pin.sym} 360 650 1 0 {name=l_rs2_m lab=S2}
 T {115 ohm: limits the start-up surge} 300 662 0 0 0.22 0.22 {}
 
-C {sg13g2_pr/cap_cmim.sym} 720 600 0 0 {name=CC model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 600 0 0 {name=CC model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 N 720 570 720 550 {lab=G2}
 C {devices/lab_pin.sym} 720 550 3 0 {name=l_cc_0 lab=G2}
 N 720 630 720 650 {lab=VB}
 C {devices/lab_pin.sym} 720 650 1 0 {name=l_cc_1 lab=VB}
-T {45 fF Miller around MP2} 660 662 0 0 0.22 0.22 {}
+T {37 fF Miller around MP2} 660 662 0 0 0.22 0.22 {}
 
 C {sg13g2_pr/rppd.sym} 1080 600 0 0 {name=RBL[1:0] w=0.5u l=45u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1080 570 1080 550 {lab=NL,VB}
@@ -647,7 +647,7 @@ N 3620 900 3660 900 {lab=VSS}
 C {devices/lab_pin.sym} 3660 900 0 1 {name=l_mnv_b lab=VSS}
 T {one VGS under VCAS} 3540 962 0 0 0.22 0.22 {}
 
-C {devices/phv.sym} 0 1200 0 0 {name=ML w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
+C {devices/phv.sym} 0 1200 0 0 {name=ML w=24u l=0.5u ng=3 as=5.44p ad=5.44p ps=33.36u pd=33.36u spiceprefix=X}
 N 20 1170 20 1150 {lab=G2}
 C {devices/lab_pin.sym} 20 1150 3 0 {name=l_ml_d lab=G2}
 N -20 1200 -40 1200 {lab=DL}
