@@ -296,3 +296,31 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
     fast_cold and slow_hot (the two runs alone, outside the sign-off), against the model's 2.66 and 2.93
     MHz/V on VCC from the new drive runs. In the sign-off run of d8469e2 the agreement was 7.5, 1.8, 1.4 and 14.9% at
     tt, slow_cold, slow_hot and fast_cold, and the row is met.
+## Bias block, second cut
+
+The second cut has 2 QA and 18 QB units at equal currents (RA = RB), so R1 carries VT ln 9, about 57 mV.
+It has 21 HBTs in the schematic and 23 in the extraction, against 83 and 223 before. Figures are from
+bias_alone at the four corners unless another bench is named.
+
+- **The core current ran 12% high once the core drew its current through a sink.** VB now sets the
+  current through RREF into the sink's reference, and R1 at 4.1 um gave 8.86 mA at tt and 10.47 mA at
+  fast_cold, over the 9.5 mA bar. Fix: R1 at 4.6 um, which gives 7.73 mA at tt and 6.47 to 9.15 mA over
+  the corners (scaled to 27 C).
+- **VB stalled at slow_hot and overshot at fast_cold.** The floor follower stepped VB to about 0.95 V
+  within 5 ns, and the step kicked G2 up through the 0.3 pF Miller capacitor (to 3.0 V at slow_hot, 4.0 V
+  at fast_cold). VB then waited while the amplifier slewed G2 back down through CC. VREF reached its 5%
+  band 42.5 ns after EN at slow_hot and overshot 5.8% at fast_cold. Fix: the floor device pulls G2
+  instead of lifting VB, and ML holds G2 at PI until DL, which follows EN through RD and CD, lets it go.
+  VB then rises through the helper at a rate set by CC.
+- **The extracted block settled 2.7 ns later and overshot 1.3% more than the schematic.** The extraction
+  puts 69 fF on G2 and 58 fF on VB beside a 45 fF Miller capacitor. With ML at 4 um, VREF reached its 5%
+  band 22.1 ns after EN at slow_hot and overshot 3.1% at fast_cold. Fix: ML at 24 um and CC at 5 um. The
+  extracted block then settles VREF in 13.8, 16.0, 19.6 and 8.9 ns at tt, slow_cold, slow_hot and
+  fast_cold, with at most 0.8% overshoot.
+- **The core current's mismatch spread is far over its bar** (bias_mm at tt). The amplifier's offset and
+  the VBE mismatch of the QA and QB units both add straight to the 57 mV across R1, so 1 mV of either
+  moves the core current by about 2%. Under the kit's mismatch models (30 seeds of bias_alone at tt) the
+  MOS devices alone give 7.9%, the HBTs alone 5.5% and the resistors alone 1.9%. The first cut's amplifier
+  (240 um pair, 32 um NMOS mirror over 5.2 kohm) brings the MOS share to 2.9%, but VB then overshoots by
+  12 to 16%. Not fixed: a larger VBE difference (IA above IB, or more QB units per QA unit) and an
+  amplifier with less than 0.5 mV of offset are both needed.
