@@ -22,7 +22,7 @@ IA = IB, IB R1 = VT ln 9 and EA = IA RA = (RA / R1) VT ln 9.
 VB = EA + VBE(QA) feeds the core's sink reference through RREF, so the
 core current follows EA / RREF, near PTAT.
 VREF = 0.54 VB + 0.125 EA: 2 VREF less the core's RC drop and emitter
-leaves VCE(core) at 0.93 to 0.98 V over the corners.} -480 -120 0 0 0.22 0.22 {}
+leaves VCE(core) at 0.92 to 0.98 V over the corners.} -480 -120 0 0 0.22 0.22 {}
 
 C {devices/phv.sym} 0 -600 0 0 {name=MI1 w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u spiceprefix=X}
 N 20 -630 20 -650 {lab=ENB}
@@ -313,7 +313,7 @@ N 1440 -30 1440 -50 {lab=EB1}
 C {devices/lab_pin.sym} 1440 -50 3 0 {name=l_r1_p lab=EB1}
 N 1440 30 1440 50 {lab=EB}
 C {devices/lab_pin.sym} 1440 50 1 0 {name=l_r1_m lab=EB}
-T {0.6 k: IB = 57 mV / R1 = 100 uA.
+T {0.62 k: 62 mV at IB = 100 uA.
 Its length sets the core current} 1380 62 0 0 0.22 0.22 {}
 
 C {sg13g2_pr/rppd.sym} 2160 0 0 0 {name=RB w=1u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -346,8 +346,7 @@ N 20 330 20 350 {lab=TPA}
 C {devices/lab_pin.sym} 20 350 1 0 {name=l_mea_s lab=TPA}
 N 20 300 60 300 {lab=VDD}
 C {devices/lab_pin.sym} 60 300 0 1 {name=l_mea_b lab=VDD}
-T {pair on the emitters: 120 um for
-1% of core current in offset} -60 362 0 0 0.22 0.22 {}
+T {pair on the emitters} -60 362 0 0 0.22 0.22 {}
 
 C {devices/phv.sym} 360 300 0 0 {name=MEB w=120u l=1u ng=12 as=24.3p ad=22.8p ps=134.86u pd=124.56u spiceprefix=X}
 N 380 270 380 250 {lab=DB}
@@ -664,7 +663,7 @@ N 360 1170 360 1150 {lab=ND,EN}
 C {devices/lab_pin.sym} 360 1150 3 0 {name=l_rd_p lab=ND,EN}
 N 360 1230 360 1250 {lab=DL,ND}
 C {devices/lab_pin.sym} 360 1250 1 0 {name=l_rd_m lab=DL,ND}
-T {55 k in two units} 300 1262 0 0 0.22 0.22 {}
+T {49 k in two units} 300 1262 0 0 0.22 0.22 {}
 
 C {sg13g2_pr/cap_cmim.sym} 720 1200 0 0 {name=CD model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 N 720 1170 720 1150 {lab=DL}
