@@ -19,7 +19,7 @@ set num_threads=1
 save v(load) v(loadn) v(vsup1) v(vsup) v(irefp) v(vsscp) v(vssp)
 + v(xdut.c) v(xdut.xcore.e) v(xdut.vcc)
 + v(xdut.xbuf.xc) v(xdut.xbuf.e)
-+ v(xdut.xbias.cr) v(xdut.xbias.er) v(xdut.xbias.cc) v(xdut.xbias.ec) v(xdut.xbias.cr2) v(xdut.xbias.er2)
++ v(xdut.xbias.ea) v(xdut.xbias.eb1) v(xdut.xbias.cr2) v(xdut.xbias.er2)
 * the core's emitter current returns through its own ground wires; the trim straps' divider currents are taken off
 save i(lvssc) i(vt0) i(vt1) i(vt2) v(xdut.vb) v(resp)
 * settled 90 ns after the burst, as before: window 155 to 195 ns
@@ -28,11 +28,12 @@ let vout = v(load) - v(loadn)
 let isup = (v(vsup) - v(vsup1))/0.1
 let vce_core = v(xdut.c) - v(xdut.xcore.e)
 let vce_buf = v(xdut.xbuf.xc) - v(xdut.xbuf.e)
-let vce_ref = v(xdut.xbias.cr) - v(xdut.xbias.er)
-let vce_copy = v(xdut.xbias.cc) - v(xdut.xbias.ec)
+* the PTAT cell's collectors sit on VB (its VBS port)
+let vce_ref = v(xdut.vb) - v(xdut.xbias.ea)
+let vce_copy = v(xdut.vb) - v(xdut.xbias.eb1)
 let vce_refbuf = v(xdut.xbias.cr2) - v(xdut.xbias.er2)
-* base current from the drop across RB (2 kohm nominal)
-let ib_core = (v(xdut.vb) - v(resp))/2k
+* base current from the drop across RB (1.4 kohm nominal)
+let ib_core = (v(xdut.vb) - v(resp))/1.4k
 let ic_core = i(lvssc) - i(vt0) - i(vt1) - i(vt2)
 let vcc_core = v(xdut.vcc) - v(vsscp)
 let viref = v(irefp)
