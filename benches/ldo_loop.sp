@@ -16,8 +16,11 @@ iinj 0 vsn dc 0 ac 0
 * zero-volt source in the reference line, for the rejection with VREF held
 vrinj vrefl vref dc 0 ac 0
 xbias vddp 0 en iref vb vbuf vcas vref ibl vb aco_bias
-xldo vddp 0 en vrefl ibl vcc vsn aco_ldo
-xcore resp c vcc vb vsscp t0 t1 aco_core
+* zero-volt sources in the LDO's supply and the core's rail: the LDO's own current is their difference
+vmldo vddp vddl dc 0
+vmcore vcc vccc dc 0
+xldo vddl 0 en vrefl ibl vcc vsn aco_ldo
+xcore resp c vccc vb vsscp t0 t1 aco_core
 * trim code 1 strapped
 rt0 vddp t0 1k
 rt1 t1 0 1k
@@ -43,8 +46,10 @@ option gmin=1e-9
 op
 let vccv = v(vcc)
 let gatev = v(xldo.g)
+let ldoma = (i(vmldo) - i(vmcore))*1000
 echo "vcc_v = $&vccv"
 echo "gate_v = $&gatev"
+echo "ldo_ma = $&ldoma"
 
 * run 1: voltage injection
 ac dec 40 1k 10g
@@ -58,6 +63,20 @@ let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 wrdata loopgain.txt tdb tph
+* gain margin where the phase first reaches -180 degrees
+let f180 = -1
+let gmdb = 1e9
+meas ac f180 when tph=-180 cross=1
+if f180 > 0
+  meas ac gmdb find tdb at=f180
+end
+if gmdb < 1e8
+  let gm = -gmdb
+  echo "gain_margin_db = $&gm"
+else
+  echo "gain_margin_db = failed"
+end
+
 * a failed meas leaves these sentinels, which print as failures
 let ugf = -1
 let phu = 1e9

@@ -38,7 +38,7 @@ C {lab_pin.sym} -980 -90 1 0 {name=l7 sig_type=std_logic lab=VSS}
 N -980 -140 -960 -140 {lab=VSS}
 C {lab_pin.sym} -960 -140 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {enable inverter} -940 -180 0 0 0.2 0.2 {}
-C {devices/nhv.sym} -700 -140 0 0 {name=MB0 w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
+C {devices/nhv.sym} -700 -140 0 0 {name=MB0 w=1u l=500n ng=1 as=340f ad=340f ps=2.68u pd=2.68u spiceprefix=X}
 N -680 -170 -680 -190 {lab=IBL}
 C {lab_pin.sym} -680 -190 3 0 {name=l9 sig_type=std_logic lab=IBL}
 N -720 -140 -740 -140 {lab=IBL}
@@ -47,7 +47,7 @@ N -680 -110 -680 -90 {lab=VSS}
 C {lab_pin.sym} -680 -90 1 0 {name=l11 sig_type=std_logic lab=VSS}
 N -680 -140 -660 -140 {lab=VSS}
 C {lab_pin.sym} -660 -140 2 0 {name=l12 sig_type=std_logic lab=VSS}
-T {IBL diode: unit 20 uA} -640 -180 0 0 0.2 0.2 {}
+T {IBL diode: unit 20 uA, short and narrow so that the IBL line charges in 2 ns} -640 -180 0 0 0.2 0.2 {}
 C {devices/nhv.sym} -700 -300 0 0 {name=MNOFFB w=2u l=450n ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
 N -680 -330 -680 -350 {lab=IBL}
 C {lab_pin.sym} -680 -350 3 0 {name=l13 sig_type=std_logic lab=IBL}
@@ -58,7 +58,7 @@ C {lab_pin.sym} -680 -250 1 0 {name=l15 sig_type=std_logic lab=VSS}
 N -680 -300 -660 -300 {lab=VSS}
 C {lab_pin.sym} -660 -300 2 0 {name=l16 sig_type=std_logic lab=VSS}
 T {off: bias line to VSS} -640 -340 0 0 0.2 0.2 {}
-C {devices/nhv.sym} -400 -140 0 0 {name=MB1 w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
+C {devices/nhv.sym} -400 -140 0 0 {name=MB1 w=1u l=500n ng=1 as=340f ad=340f ps=2.68u pd=2.68u spiceprefix=X}
 N -380 -170 -380 -190 {lab=PB}
 C {lab_pin.sym} -380 -190 3 0 {name=l17 sig_type=std_logic lab=PB}
 N -420 -140 -440 -140 {lab=IBL}
@@ -68,7 +68,7 @@ C {lab_pin.sym} -380 -90 1 0 {name=l19 sig_type=std_logic lab=VSS}
 N -380 -140 -360 -140 {lab=VSS}
 C {lab_pin.sym} -360 -140 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {1 unit: 20 uA to PMOS bias} -340 -180 0 0 0.2 0.2 {}
-C {devices/phv.sym} -400 -300 0 0 {name=MPB0 w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u spiceprefix=X}
+C {devices/phv.sym} -400 -300 0 0 {name=MPB0 w=5u l=500n ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u spiceprefix=X}
 N -380 -330 -380 -350 {lab=PB}
 C {lab_pin.sym} -380 -350 3 0 {name=l21 sig_type=std_logic lab=PB}
 N -420 -300 -440 -300 {lab=PB}
@@ -88,7 +88,7 @@ C {lab_pin.sym} -80 -250 1 0 {name=l27 sig_type=std_logic lab=VDD}
 N -80 -300 -60 -300 {lab=VDD}
 C {lab_pin.sym} -60 -300 2 0 {name=l28 sig_type=std_logic lab=VDD}
 T {off: tail bias to VDD} -40 -340 0 0 0.2 0.2 {}
-C {devices/phv.sym} -100 -140 0 0 {name=MPT w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u spiceprefix=X}
+C {devices/phv.sym} -100 -140 0 0 {name=MPT w=20u l=500n ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u spiceprefix=X}
 N -80 -170 -80 -190 {lab=TAIL}
 C {lab_pin.sym} -80 -190 3 0 {name=l29 sig_type=std_logic lab=TAIL}
 N -120 -140 -140 -140 {lab=PB}
@@ -97,7 +97,7 @@ N -80 -110 -80 -90 {lab=VDD}
 C {lab_pin.sym} -80 -90 1 0 {name=l31 sig_type=std_logic lab=VDD}
 N -80 -140 -60 -140 {lab=VDD}
 C {lab_pin.sym} -60 -140 2 0 {name=l32 sig_type=std_logic lab=VDD}
-T {4 units: 80 uA tail, 0.1 V/ns slew on CC} -40 -180 0 0 0.2 0.2 {}
+T {4 units: 93 uA tail (short units run over the diode), 0.19 V/ns slew on CC} -40 -180 0 0 0.2 0.2 {}
 C {devices/phv.sym} -1000 100 0 0 {name=MP1 w=20u l=500n ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u spiceprefix=X}
 N -980 70 -980 50 {lab=N1}
 C {lab_pin.sym} -980 50 3 0 {name=l33 sig_type=std_logic lab=N1}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 520 150 1 0 {name=l67 sig_type=std_logic lab=VDD}
 N 520 100 540 100 {lab=VDD}
 C {lab_pin.sym} 540 100 2 0 {name=l68 sig_type=std_logic lab=VDD}
 T {G diode: pass/30, low-Z gate} 560 60 0 0 0.2 0.2 {}
-C {devices/nhv.sym} 200 260 0 0 {name=MNB w=120u l=1u ng=30 as=40.8p ad=40.8p ps=260.4u pd=260.4u spiceprefix=X}
+C {devices/nhv.sym} 200 260 0 0 {name=MNB w=28u l=500n ng=28 as=9.52p ad=9.52p ps=75.04u pd=75.04u spiceprefix=X}
 N 220 230 220 210 {lab=G}
 C {lab_pin.sym} 220 210 3 0 {name=l69 sig_type=std_logic lab=G}
 N 180 260 160 260 {lab=IBL}
@@ -197,7 +197,7 @@ N 220 290 220 310 {lab=VSS}
 C {lab_pin.sym} 220 310 1 0 {name=l71 sig_type=std_logic lab=VSS}
 N 220 260 240 260 {lab=VSS}
 C {lab_pin.sym} 240 260 2 0 {name=l72 sig_type=std_logic lab=VSS}
-T {30 units, 0.6 mA: limit 18 mA at enable} 260 220 0 0 0.2 0.2 {}
+T {28 units, 0.62 mA: at G's VDS a short unit carries 11% over the diode; limit 18 mA at enable} 260 220 0 0 0.2 0.2 {}
 C {devices/phv.sym} 500 -60 0 0 {name=MPOFFG w=10u l=450n ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u spiceprefix=X}
 N 520 -90 520 -110 {lab=G}
 C {lab_pin.sym} 520 -110 3 0 {name=l73 sig_type=std_logic lab=G}
@@ -224,16 +224,16 @@ C {lab_pin.sym} 600 250 3 0 {name=l81 sig_type=std_logic lab=G}
 N 600 330 600 350 {lab=VSS}
 C {lab_pin.sym} 600 350 1 0 {name=l82 sig_type=std_logic lab=VSS}
 T {gate wire} 620 280 0 0 0.2 0.2 {}
-C {devices/phv.sym} 800 -300 0 0 {name=MPCL w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u spiceprefix=X}
-N 820 -330 820 -350 {lab=VCL}
-C {lab_pin.sym} 820 -350 3 0 {name=l83 sig_type=std_logic lab=VCL}
-N 780 -300 760 -300 {lab=PB}
-C {lab_pin.sym} 760 -300 0 0 {name=l84 sig_type=std_logic lab=PB}
+C {devices/phv.sym} 800 -300 0 0 {name=MPCL w=2u l=450n ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
+N 820 -330 820 -350 {lab=VCLR}
+C {lab_pin.sym} 820 -350 3 0 {name=l83 sig_type=std_logic lab=VCLR}
+N 780 -300 760 -300 {lab=ENB}
+C {lab_pin.sym} 760 -300 0 0 {name=l84 sig_type=std_logic lab=ENB}
 N 820 -270 820 -250 {lab=VDD}
 C {lab_pin.sym} 820 -250 1 0 {name=l85 sig_type=std_logic lab=VDD}
 N 820 -300 840 -300 {lab=VDD}
 C {lab_pin.sym} 840 -300 2 0 {name=l86 sig_type=std_logic lab=VDD}
-T {half unit: 10 uA clamp bias} 860 -340 0 0 0.2 0.2 {}
+T {on with EN: clamp bias} 860 -340 0 0 0.2 0.2 {}
 C {devices/nhv.sym} 1400 -300 0 0 {name=MNOFFC w=1u l=450n ng=1 as=340f ad=340f ps=2.68u pd=2.68u spiceprefix=X}
 N 1420 -330 1420 -350 {lab=VCL}
 C {lab_pin.sym} 1420 -350 3 0 {name=l87 sig_type=std_logic lab=VCL}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 1420 -250 1 0 {name=l89 sig_type=std_logic lab=VSS}
 N 1420 -300 1440 -300 {lab=VSS}
 C {lab_pin.sym} 1440 -300 2 0 {name=l90 sig_type=std_logic lab=VSS}
 T {off: clamp gate to VSS} 1460 -340 0 0 0.2 0.2 {}
-C {devices/nhv.sym} 1100 -300 0 0 {name=MNC1 w=10u l=450n ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u spiceprefix=X}
+C {devices/nhv.sym} 1100 -300 0 0 {name=MNC1 w=2u l=450n ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
 N 1120 -330 1120 -350 {lab=VCL}
 C {lab_pin.sym} 1120 -350 3 0 {name=l91 sig_type=std_logic lab=VCL}
 N 1080 -300 1060 -300 {lab=VCL}
@@ -253,8 +253,8 @@ N 1120 -270 1120 -250 {lab=VX}
 C {lab_pin.sym} 1120 -250 1 0 {name=l93 sig_type=std_logic lab=VX}
 N 1120 -300 1140 -300 {lab=VSS}
 C {lab_pin.sym} 1140 -300 2 0 {name=l94 sig_type=std_logic lab=VSS}
-T {level shift, 5x MNCL} 1160 -340 0 0 0.2 0.2 {}
-C {devices/nhv.sym} 1100 20 0 0 {name=MNC2 w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u spiceprefix=X}
+T {level shift, MNCL/5} 1160 -340 0 0 0.2 0.2 {}
+C {devices/nhv.sym} 1100 20 0 0 {name=MNC2 w=8u l=500n ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u spiceprefix=X}
 N 1120 -10 1120 -30 {lab=VX}
 C {lab_pin.sym} 1120 -30 3 0 {name=l95 sig_type=std_logic lab=VX}
 N 1080 20 1060 20 {lab=VX}
@@ -263,8 +263,8 @@ N 1120 50 1120 70 {lab=VSS}
 C {lab_pin.sym} 1120 70 1 0 {name=l97 sig_type=std_logic lab=VSS}
 N 1120 20 1140 20 {lab=VSS}
 C {lab_pin.sym} 1140 20 2 0 {name=l98 sig_type=std_logic lab=VSS}
-T {MN5 replica at 1/50 density} 1160 -20 0 0 0.2 0.2 {}
-C {devices/nhv.sym} 1100 260 0 0 {name=MNCL w=2u l=450n ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
+T {MN5 near 10 uA at this VGS} 1160 -20 0 0 0.2 0.2 {}
+C {devices/nhv.sym} 1100 260 0 0 {name=MNCL w=10u l=450n ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u spiceprefix=X}
 N 1120 230 1120 210 {lab=VDD}
 C {lab_pin.sym} 1120 210 3 0 {name=l99 sig_type=std_logic lab=VDD}
 N 1080 260 1060 260 {lab=VCL}
@@ -310,18 +310,18 @@ C {lab_pin.sym} -300 450 3 0 {name=l113 sig_type=std_logic lab=R2M2}
 N -300 530 -300 550 {lab=VSS}
 C {lab_pin.sym} -300 550 1 0 {name=l114 sig_type=std_logic lab=VSS}
 T {10k unit} -280 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 500 0 0 {name=CFF model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 500 0 0 {name=CFF model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
 N -100 470 -100 450 {lab=FB}
 C {lab_pin.sym} -100 450 3 0 {name=l115 sig_type=std_logic lab=FB}
 N -100 530 -100 550 {lab=VS}
 C {lab_pin.sym} -100 550 1 0 {name=l116 sig_type=std_logic lab=VS}
-T {0.4 pF: cancels FB pole; bottom plate on VS} -80 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 500 0 0 {name=CC model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
+T {45 fF, near the FB node's own: flat divider; bottom plate on VS} -80 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 500 0 0 {name=CC model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 N 200 470 200 450 {lab=CZ}
 C {lab_pin.sym} 200 450 3 0 {name=l117 sig_type=std_logic lab=CZ}
 N 200 530 200 550 {lab=VCC}
 C {lab_pin.sym} 200 550 1 0 {name=l118 sig_type=std_logic lab=VCC}
-T {Miller 0.8 pF: UGF 38..76 MHz; bottom plate on VCC} 220 480 0 0 0.2 0.2 {}
+T {Miller 0.5 pF: UGF 37..78 MHz; bottom plate on VCC} 220 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=RZ w=1u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 300 470 300 450 {lab=CZ}
 C {lab_pin.sym} 300 450 3 0 {name=l119 sig_type=std_logic lab=CZ}
@@ -394,7 +394,7 @@ C {lab_pin.sym} 1400 650 3 0 {name=l141 sig_type=std_logic lab=CDM}
 N 1400 730 1400 750 {lab=VSS}
 C {lab_pin.sym} 1400 750 1 0 {name=l142 sig_type=std_logic lab=VSS}
 T {about 60 ohm: damps the rail near 170 MHz} 1420 680 0 0 0.2 0.2 {}
-C {devices/phv.sym} -1000 900 0 0 {name=MPXR w=2u l=1u ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
+C {devices/phv.sym} -1000 900 0 0 {name=MPXR w=1u l=500n ng=1 as=340f ad=340f ps=2.68u pd=2.68u spiceprefix=X}
 N -980 870 -980 850 {lab=XR}
 C {lab_pin.sym} -980 850 3 0 {name=l143 sig_type=std_logic lab=XR}
 N -1020 900 -1040 900 {lab=PB}
@@ -450,7 +450,7 @@ C {lab_pin.sym} 500 850 3 0 {name=l163 sig_type=std_logic lab=VCC}
 N 500 930 500 950 {lab=VLS}
 C {lab_pin.sym} 500 950 1 0 {name=l164 sig_type=std_logic lab=VLS}
 T {25k: sense 0.5 V below VCC} 520 880 0 0 0.2 0.2 {}
-C {devices/nhv.sym} 800 900 0 0 {name=MNLB w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
+C {devices/nhv.sym} 800 900 0 0 {name=MNLB w=1u l=500n ng=1 as=340f ad=340f ps=2.68u pd=2.68u spiceprefix=X}
 N 820 870 820 850 {lab=VLS}
 C {lab_pin.sym} 820 850 3 0 {name=l165 sig_type=std_logic lab=VLS}
 N 780 900 760 900 {lab=IBL}
@@ -470,7 +470,7 @@ C {lab_pin.sym} 1120 950 1 0 {name=l171 sig_type=std_logic lab=VDD}
 N 1120 900 1140 900 {lab=VDD}
 C {lab_pin.sym} 1140 900 2 0 {name=l172 sig_type=std_logic lab=VDD}
 T {headroom: H high above 0.35..0.55 V} 1160 860 0 0 0.2 0.2 {}
-C {devices/nhv.sym} 1400 900 0 0 {name=MNH w=2u l=1u ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
+C {devices/nhv.sym} 1400 900 0 0 {name=MNH w=0.5u l=500n ng=1 as=170f ad=170f ps=1.68u pd=1.68u spiceprefix=X}
 N 1420 870 1420 850 {lab=H}
 C {lab_pin.sym} 1420 850 3 0 {name=l173 sig_type=std_logic lab=H}
 N 1380 900 1360 900 {lab=IBL}
@@ -500,8 +500,18 @@ C {lab_pin.sym} -680 1150 1 0 {name=l183 sig_type=std_logic lab=VSS}
 N -680 1100 -660 1100 {lab=VSS}
 C {lab_pin.sym} -660 1100 2 0 {name=l184 sig_type=std_logic lab=VSS}
 T {headroom inverter} -640 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 1100 0 0 {name=RCL w=0.5u l=129u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N -400 1070 -400 1050 {lab=VCLR}
+C {lab_pin.sym} -400 1050 3 0 {name=l185 sig_type=std_logic lab=VCLR}
+N -400 1130 -400 1150 {lab=VCL}
+C {lab_pin.sym} -400 1150 1 0 {name=l186 sig_type=std_logic lab=VCL}
+T {67k from VDD, not from PB: the clamp holds A from EN on, before IBL arrives; 15..30 uA over the rail} -380 1080 0 0 0.2 0.2 {}
 T {Polarity: FB to A non-inverting, A to G non-inverting (MN5 and the MP3:MP4 mirror each invert),
 G to VCC inverting, so CC closes a negative loop around the second stage and the pass device.} -1200 -720 0 0 0.25 0.25 {}
 T {MPD sets the gate's impedance and, at large headroom, the 18 mA limit (30 x MNB). Once the headroom
 falls below about 0.4 V and MN5 has turned off, MNXE and MNXB pull G past MPD to within 0.3 V of VSS.
 The limit therefore holds at enable, where the headroom is large, and does not return in dropout.} -1200 -640 0 0 0.25 0.25 {}
+T {At enable the clamp, fed from VDD through RCL, holds A near MN5's turn-on before IBL arrives, and the
+short bias units charge the IBL and PB lines within about 3 ns of IBL. The loop therefore follows VREF from
+its first tens of millivolts, and the rail rises at the loop's slew (tail / CC), not at the 18 mA limit.
+CFF only matches the FB node's own capacitance: a larger one lifts FB ahead of a rising rail and holds it back.} -1200 -540 0 0 0.25 0.25 {}

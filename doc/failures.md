@@ -296,3 +296,35 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
     fast_cold and slow_hot (the two runs alone, outside the sign-off), against the model's 2.66 and 2.93
     MHz/V on VCC from the new drive runs. In the sign-off run of d8469e2 the agreement was 7.5, 1.8, 1.4 and 14.9% at
     tt, slow_cold, slow_hot and fast_cold, and the row is met.
+## LDO, fast rail
+
+The start figures below come from benches/ldo_start.sp and from a copy of it kept outside the project
+in which bench sources give VREF (5% of final 17 ns after EN), IBL (1 ns after EN) and VB, so that the
+LDO could be judged against the faster bias block before it exists.
+
+- **The rail waited for the LDO's own bias lines.** IBL's 20 uA charged about 0.37 pF of gates (MNB's 30
+  units of 4u/1u and the other 4u/1u mirrors), then MB1 charged the PB line and the clamp's 10 uA charged
+  a 40u/1u replica. With IBL present 1 ns after EN, G began to fall 5 ns later and the clamp came up
+  8 ns after that. Fix: mirror units of 1u/0.5u (NMOS) and 5u/0.5u (PMOS), an 8u/0.5u clamp replica,
+  and the clamp fed from VDD through RCL behind an EN switch, so that it holds A from EN on.
+- **A fell to VSS while the rail caught up.** With no clamp yet, the first stage pulled A to 0 V, MN5 and
+  MP4 turned off and the pass ran at its 18 mA limit until CC had lifted A by about 1.1 V, which took
+  1.3 to 1.7 V of rail. The rail overshot the rising target by 0.2 V, then sagged 0.19 V below it when
+  the core current arrived (tt). Fix: the clamp above. The rail then rises at the loop's slew.
+- **CFF lifted FB ahead of the rail.** 0.4 pF against the 30 kohm divider passed 0.9 of a fast VCC edge to
+  FB, so the loop shut the pass in mid-rise and waited for FB to relax (6.5 ns). On a ramp the rail
+  lagged twice VREF by about 5.5 ns: with the start fixes but the old compensation VCC reached 5% of its
+  final value 35.7 ns after EN at tt. Fix: CFF 45 fF, close to the FB node's own capacitance, and CC
+  0.5 pF for the crossover that the larger CFF had given. VCC then reaches 5% 21 ns after EN.
+- **A smaller pass device left saturation at slow_hot.** 300 um raised the phase margin with 5 mA of the
+  core's current taken over by a bench source from 47 to 58 degrees (tt), but at 2.7 V, with VCC at
+  1.94 V, the load step regulated to -13 mV against -2 mV. The pass stays at 600 um.
+- **MPD at a twentieth of the pass lost regulation.** The limit fell to 12 mA, MP4 turned off at tt and
+  VCC sat 14 mV low with -30 dB of the LDO's own rejection at 1 MHz. MPD stays at a thirtieth.
+- **The crossover moves by 2.1x over the corners** (37 MHz at slow_hot, 77 MHz at fast_cold), mostly with
+  the input pair's gm. Degeneration resistors in the pair narrowed this only to 1.8x and cost gain margin
+  at fast_cold; a capacitor on A lowered the margin to 41 degrees. CC is set so that slow_hot keeps
+  35 MHz. Fast_cold then has 7.7 dB of gain margin against 9.6 dB before, and the 2 mA load step
+  overshoots by 20 mV after a 52 mV dip, against 11.5 mV before. Open.
+- **Short mirror units run above their diode.** At G's drain voltage a 1u/0.5u unit of MNB carried 11%
+  more than MB0, and the LDO drew 1.00 mA at tt. Fix: 28 units (0.62 mA); the LDO draws 0.94 mA.
