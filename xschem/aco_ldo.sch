@@ -394,7 +394,7 @@ C {lab_pin.sym} 1400 650 3 0 {name=l141 sig_type=std_logic lab=CDM}
 N 1400 730 1400 750 {lab=VSS}
 C {lab_pin.sym} 1400 750 1 0 {name=l142 sig_type=std_logic lab=VSS}
 T {about 60 ohm: damps the rail near 170 MHz} 1420 680 0 0 0.2 0.2 {}
-C {devices/phv.sym} -1000 900 0 0 {name=MPXR w=1u l=500n ng=1 as=340f ad=340f ps=2.68u pd=2.68u spiceprefix=X}
+C {devices/phv.sym} -1000 900 0 0 {name=MPXR w=2u l=500n ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
 N -980 870 -980 850 {lab=XR}
 C {lab_pin.sym} -980 850 3 0 {name=l143 sig_type=std_logic lab=XR}
 N -1020 900 -1040 900 {lab=PB}
@@ -403,7 +403,7 @@ N -980 930 -980 950 {lab=VDD}
 C {lab_pin.sym} -980 950 1 0 {name=l145 sig_type=std_logic lab=VDD}
 N -980 900 -960 900 {lab=VDD}
 C {lab_pin.sym} -960 900 2 0 {name=l146 sig_type=std_logic lab=VDD}
-T {1/5 unit: 4 uA} -940 860 0 0 0.2 0.2 {}
+T {2/5 unit: 9 uA, so that XR rises above the clamp's level of MN5 at every corner} -940 860 0 0 0.2 0.2 {}
 C {devices/nhv.sym} -700 900 0 0 {name=MN5R w=2u l=1u ng=1 as=680f ad=680f ps=4.68u pd=4.68u spiceprefix=X}
 N -680 870 -680 850 {lab=XR}
 C {lab_pin.sym} -680 850 3 0 {name=l147 sig_type=std_logic lab=XR}
@@ -413,7 +413,7 @@ N -680 930 -680 950 {lab=VSS}
 C {lab_pin.sym} -680 950 1 0 {name=l149 sig_type=std_logic lab=VSS}
 N -680 900 -660 900 {lab=VSS}
 C {lab_pin.sym} -660 900 2 0 {name=l150 sig_type=std_logic lab=VSS}
-T {MN5/5: XR high once MN5 is below 20 uA} -640 860 0 0 0.2 0.2 {}
+T {MN5/5: XR high once MN5 is below 45 uA} -640 860 0 0 0.2 0.2 {}
 C {devices/nhv.sym} -400 900 0 0 {name=MNOFFX w=1u l=450n ng=1 as=340f ad=340f ps=2.68u pd=2.68u spiceprefix=X}
 N -380 870 -380 850 {lab=XR}
 C {lab_pin.sym} -380 850 3 0 {name=l151 sig_type=std_logic lab=XR}

@@ -328,3 +328,13 @@ LDO could be judged against the faster bias block before it exists.
   overshoots by 20 mV after a 52 mV dip, against 11.5 mV before. Open.
 - **Short mirror units run above their diode.** At G's drain voltage a 1u/0.5u unit of MNB carried 11%
   more than MB0, and the LDO drew 1.00 mA at tt. Fix: 28 units (0.62 mA); the LDO draws 0.94 mA.
+- **The rail now passes VREF's own overshoot.** With today's bias block at fast_cold, VREF rises to
+  0.97 V and settles near 0.79 V; the old LDO was too slow to follow it (0.11 V on VCC), the new one
+  follows it and VCC peaks 0.33 V above its settled value (ldo_start). Open: the overshoot limit of
+  0.1 V needs a VREF that does not overshoot, which the bias block's redesign is to give.
+- **The dropout helper stayed off at slow_cold.** The clamp held MN5 near 23 uA there, above the 20 uA at
+  which XR rises, so with VREF raised until the loop asked for more than 2.7 V, G stopped at 1.02 V
+  (a copy of the start deck, 4 mA added to the core's load). Fix: MPXR at 9 uA, so that XR rises below
+  45 uA of MN5. G then reaches 0.30 V with the pass carrying 9.6 mA and VCC 0.12 V below VDD. At
+  slow_hot the headroom detector keeps the helper off down to 0.38 V of headroom: G stops at 1.13 V with
+  11.3 mA in the pass, well beyond the core's 7.3 mA.
