@@ -20,10 +20,11 @@ xbias vddp 0 en iref vb vbuf vcas vref ibl vb aco_bias
 vmldo vddp vddl dc 0
 vmcore vcc vccc dc 0
 xldo vddl 0 en vrefl ibl vcc vsn aco_ldo
-xcore resp c vccc vb vsscp t0 t1 aco_core
+xcore resp c vccc vb vsscp t0 t1 t2 aco_core
 * trim code 1 strapped
 rt0 vddp t0 1k
 rt1 t1 0 1k
+rt2 t2 0 1k
 lvssc vsscp 0 {lvssc*bondwire}
 * load step on top of the core: 2 mA with 1 ns edges
 iload vcc 0 dc 0 pwl(0 0 20n 0 21n 2m 220n 2m 221n 0)
