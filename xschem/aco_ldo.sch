@@ -88,7 +88,7 @@ C {lab_pin.sym} -80 -250 1 0 {name=l27 sig_type=std_logic lab=VDD}
 N -80 -300 -60 -300 {lab=VDD}
 C {lab_pin.sym} -60 -300 2 0 {name=l28 sig_type=std_logic lab=VDD}
 T {off: tail bias to VDD} -40 -340 0 0 0.2 0.2 {}
-C {devices/phv.sym} -100 -140 0 0 {name=MPT w=20u l=500n ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u spiceprefix=X}
+C {devices/phv.sym} -100 -140 0 0 {name=MPT w=25u l=500n ng=5 as=8.5p ad=8.5p ps=53.4u pd=53.4u spiceprefix=X}
 N -80 -170 -80 -190 {lab=TAIL}
 C {lab_pin.sym} -80 -190 3 0 {name=l29 sig_type=std_logic lab=TAIL}
 N -120 -140 -140 -140 {lab=PB}
@@ -97,7 +97,7 @@ N -80 -110 -80 -90 {lab=VDD}
 C {lab_pin.sym} -80 -90 1 0 {name=l31 sig_type=std_logic lab=VDD}
 N -80 -140 -60 -140 {lab=VDD}
 C {lab_pin.sym} -60 -140 2 0 {name=l32 sig_type=std_logic lab=VDD}
-T {4 units: 93 uA tail (short units run over the diode), 0.19 V/ns slew on CC} -40 -180 0 0 0.2 0.2 {}
+T {5 units: 116 uA tail (short units run over the diode), 0.23 V/ns slew on CC} -40 -180 0 0 0.2 0.2 {}
 C {devices/phv.sym} -1000 100 0 0 {name=MP1 w=20u l=500n ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u spiceprefix=X}
 N -980 70 -980 50 {lab=N1}
 C {lab_pin.sym} -980 50 3 0 {name=l33 sig_type=std_logic lab=N1}
@@ -321,7 +321,7 @@ N 200 470 200 450 {lab=CZ}
 C {lab_pin.sym} 200 450 3 0 {name=l117 sig_type=std_logic lab=CZ}
 N 200 530 200 550 {lab=VCC}
 C {lab_pin.sym} 200 550 1 0 {name=l118 sig_type=std_logic lab=VCC}
-T {Miller 0.5 pF: UGF 37..78 MHz; bottom plate on VCC} 220 480 0 0 0.2 0.2 {}
+T {Miller 0.5 pF: UGF 43..91 MHz; bottom plate on VCC} 220 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=RZ w=1u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 300 470 300 450 {lab=CZ}
 C {lab_pin.sym} 300 450 3 0 {name=l119 sig_type=std_logic lab=CZ}

@@ -338,3 +338,17 @@ LDO could be judged against the faster bias block before it exists.
   45 uA of MN5. G then reaches 0.30 V with the pass carrying 9.6 mA and VCC 0.12 V below VDD. At
   slow_hot the headroom detector keeps the helper off down to 0.38 V of headroom: G stops at 1.13 V with
   11.3 mA in the pass, well beyond the core's 7.3 mA.
+- **The current core oscillates with the resonator off its line.** With the emitter current sink and
+  the three-bit bank, the core oscillates near 5.3 GHz on the bare line at tt (trim codes 1 and 2), with
+  this LDO and with the earlier one alike. ldo_start then read every 5% time as 170 ns and 0.12 V of
+  overshoot, all of it the tone on the rail and on VREF (ground bounce on the bond wires). Fix: ldo_start
+  reads the rail, VREF and the core current through two 0.5 ns RC sections.
+- **The rail's last 0.3 V waits for the loop at slow_hot.** On the current core, with VREF at 5% of final
+  18.7 ns after EN, VCC gets there 29.0 ns after EN at slow_hot, against 25.9 ns at tt. The core's
+  current rises by 5 mA while VCC climbs its last 0.3 V, and the Miller capacitor then takes most of the
+  input pair's current. The pair is not fully steered even at 0.3 V of error, because MP1 runs into
+  triode with N1 near 1 V, so A rises and the pass falls back to 4.4 mA. The clamp is not involved (MNCL
+  is off from 40 ns on), and a clamp replica at MN5's channel length (MNC2 16u/1u) moved the time by
+  0.06 ns. Fix: a fifth tail unit (116 uA at tt). VCC then reaches 5% 27.9 ns after EN at slow_hot and
+  24.9 ns at tt, the LDO draws 0.97 mA at tt, and fast_cold keeps 66 degrees of phase margin with
+  7.2 dB of gain margin (91 MHz crossover).
