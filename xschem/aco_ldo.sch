@@ -424,7 +424,7 @@ C {lab_pin.sym} -380 950 1 0 {name=l153 sig_type=std_logic lab=VSS}
 N -380 900 -360 900 {lab=VSS}
 C {lab_pin.sym} -360 900 2 0 {name=l154 sig_type=std_logic lab=VSS}
 T {off: XR to VSS} -340 860 0 0 0.2 0.2 {}
-C {devices/nhv.sym} -100 900 0 0 {name=MNXE w=20u l=450n ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u spiceprefix=X}
+C {devices/nhv.sym} -100 900 0 0 {name=MNXE w=30u l=450n ng=3 as=10.2p ad=10.2p ps=62.04u pd=62.04u spiceprefix=X}
 N -80 870 -80 850 {lab=G}
 C {lab_pin.sym} -80 850 3 0 {name=l155 sig_type=std_logic lab=G}
 N -120 900 -140 900 {lab=HB}
@@ -434,7 +434,7 @@ C {lab_pin.sym} -80 950 1 0 {name=l157 sig_type=std_logic lab=GX}
 N -80 900 -60 900 {lab=VSS}
 C {lab_pin.sym} -60 900 2 0 {name=l158 sig_type=std_logic lab=VSS}
 T {dropout: on at low headroom only} -40 860 0 0 0.2 0.2 {}
-C {devices/nhv.sym} 200 900 0 0 {name=MNXB w=20u l=450n ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u spiceprefix=X}
+C {devices/nhv.sym} 200 900 0 0 {name=MNXB w=30u l=450n ng=3 as=10.2p ad=10.2p ps=62.04u pd=62.04u spiceprefix=X}
 N 220 870 220 850 {lab=GX}
 C {lab_pin.sym} 220 850 3 0 {name=l159 sig_type=std_logic lab=GX}
 N 180 900 160 900 {lab=XR}
@@ -443,7 +443,7 @@ N 220 930 220 950 {lab=VSS}
 C {lab_pin.sym} 220 950 1 0 {name=l161 sig_type=std_logic lab=VSS}
 N 220 900 240 900 {lab=VSS}
 C {lab_pin.sym} 240 900 2 0 {name=l162 sig_type=std_logic lab=VSS}
-T {dropout: pulls G past MPD to 0.3 V} 260 860 0 0 0.2 0.2 {}
+T {dropout: pulls G past MPD to 0.29 V at slow_cold} 260 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 900 0 0 {name=RLS w=1u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 500 870 500 850 {lab=VCC}
 C {lab_pin.sym} 500 850 3 0 {name=l163 sig_type=std_logic lab=VCC}

@@ -352,3 +352,7 @@ LDO could be judged against the faster bias block before it exists.
   0.06 ns. Fix: a fifth tail unit (116 uA at tt). VCC then reaches 5% 27.9 ns after EN at slow_hot and
   24.9 ns at tt, the LDO draws 0.97 mA at tt, and fast_cold keeps 66 degrees of phase margin with
   7.2 dB of gain margin (91 MHz crossover).
+- **The dropout helper fell short on the current core.** At 2.7 V and slow_cold, with VREF raised by
+  0.5 V and 4 mA added to the core's 5.4 mA, G stopped at 0.32 V against MPD. Fix: MNXE and MNXB of
+  three 10 um fingers each. G then reaches 0.29 V with VCC 0.12 V below VDD, and the loop at fast_cold
+  keeps 65.6 degrees of phase margin.
