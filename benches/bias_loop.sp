@@ -47,7 +47,7 @@ xcpvcc vcc vsscp cparasitic C=100f
 lout out load {lout*bondwire}
 rload load 0 50
 lbase res line {lbase*bondwire}
-cblk line term 10p
+cblk line term 4.7p
 rterm term 0 50
 .ends chain
 

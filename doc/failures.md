@@ -400,3 +400,64 @@ bias_alone at the four corners unless another bench is named.
   (240 um pair, 32 um NMOS mirror over 5.2 kohm) brings the MOS share to 2.9%, but VB then overshoots by
   12 to 16%. Not fixed: a larger VBE difference (IA above IB, or more QB units per QA unit) and an
   amplifier with less than 0.5 mV of offset are both needed.
+
+## LDO, fast rail
+
+The start figures below come from benches/ldo_start.sp and from a copy of it kept outside the project
+in which bench sources give VREF (5% of final 17 ns after EN), IBL (1 ns after EN) and VB, so that the
+LDO could be judged against the faster bias block before it exists.
+
+- **The rail waited for the LDO's own bias lines.** IBL's 20 uA charged about 0.37 pF of gates (MNB's 30
+  units of 4u/1u and the other 4u/1u mirrors), then MB1 charged the PB line and the clamp's 10 uA charged
+  a 40u/1u replica. With IBL present 1 ns after EN, G began to fall 5 ns later and the clamp came up
+  8 ns after that. Fix: mirror units of 1u/0.5u (NMOS) and 5u/0.5u (PMOS), an 8u/0.5u clamp replica,
+  and the clamp fed from VDD through RCL behind an EN switch, so that it holds A from EN on.
+- **A fell to VSS while the rail caught up.** With no clamp yet, the first stage pulled A to 0 V, MN5 and
+  MP4 turned off and the pass ran at its 18 mA limit until CC had lifted A by about 1.1 V, which took
+  1.3 to 1.7 V of rail. The rail overshot the rising target by 0.2 V, then sagged 0.19 V below it when
+  the core current arrived (tt). Fix: the clamp above. The rail then rises at the loop's slew.
+- **CFF lifted FB ahead of the rail.** 0.4 pF against the 30 kohm divider passed 0.9 of a fast VCC edge to
+  FB, so the loop shut the pass in mid-rise and waited for FB to relax (6.5 ns). On a ramp the rail
+  lagged twice VREF by about 5.5 ns: with the start fixes but the old compensation VCC reached 5% of its
+  final value 35.7 ns after EN at tt. Fix: CFF 45 fF, close to the FB node's own capacitance, and CC
+  0.5 pF for the crossover that the larger CFF had given. VCC then reaches 5% 21 ns after EN.
+- **A smaller pass device left saturation at slow_hot.** 300 um raised the phase margin with 5 mA of the
+  core's current taken over by a bench source from 47 to 58 degrees (tt), but at 2.7 V, with VCC at
+  1.94 V, the load step regulated to -13 mV against -2 mV. The pass stays at 600 um.
+- **MPD at a twentieth of the pass lost regulation.** The limit fell to 12 mA, MP4 turned off at tt and
+  VCC sat 14 mV low with -30 dB of the LDO's own rejection at 1 MHz. MPD stays at a thirtieth.
+- **The crossover moves by 2.1x over the corners** (37 MHz at slow_hot, 77 MHz at fast_cold), mostly with
+  the input pair's gm. Degeneration resistors in the pair narrowed this only to 1.8x and cost gain margin
+  at fast_cold; a capacitor on A lowered the margin to 41 degrees. CC is set so that slow_hot keeps
+  35 MHz. Fast_cold then has 7.7 dB of gain margin against 9.6 dB before, and the 2 mA load step
+  overshoots by 20 mV after a 52 mV dip, against 11.5 mV before. Open.
+- **Short mirror units run above their diode.** At G's drain voltage a 1u/0.5u unit of MNB carried 11%
+  more than MB0, and the LDO drew 1.00 mA at tt. Fix: 28 units (0.62 mA); the LDO draws 0.94 mA.
+- **The rail now passes VREF's own overshoot.** With today's bias block at fast_cold, VREF rises to
+  0.97 V and settles near 0.79 V; the old LDO was too slow to follow it (0.11 V on VCC), the new one
+  follows it and VCC peaks 0.33 V above its settled value (ldo_start). Open: the overshoot limit of
+  0.1 V needs a VREF that does not overshoot, which the bias block's redesign is to give.
+- **The dropout helper stayed off at slow_cold.** The clamp held MN5 near 23 uA there, above the 20 uA at
+  which XR rises, so with VREF raised until the loop asked for more than 2.7 V, G stopped at 1.02 V
+  (a copy of the start deck, 4 mA added to the core's load). Fix: MPXR at 9 uA, so that XR rises below
+  45 uA of MN5. G then reaches 0.30 V with the pass carrying 9.6 mA and VCC 0.12 V below VDD. At
+  slow_hot the headroom detector keeps the helper off down to 0.38 V of headroom: G stops at 1.13 V with
+  11.3 mA in the pass, well beyond the core's 7.3 mA.
+- **The current core oscillates with the resonator off its line.** With the emitter current sink and
+  the three-bit bank, the core oscillates near 5.3 GHz on the bare line at tt (trim codes 1 and 2), with
+  this LDO and with the earlier one alike. ldo_start then read every 5% time as 170 ns and 0.12 V of
+  overshoot, all of it the tone on the rail and on VREF (ground bounce on the bond wires). Fix: ldo_start
+  reads the rail, VREF and the core current through two 0.5 ns RC sections.
+- **The rail's last 0.3 V waits for the loop at slow_hot.** On the current core, with VREF at 5% of final
+  18.7 ns after EN, VCC gets there 29.0 ns after EN at slow_hot, against 25.9 ns at tt. The core's
+  current rises by 5 mA while VCC climbs its last 0.3 V, and the Miller capacitor then takes most of the
+  input pair's current. The pair is not fully steered even at 0.3 V of error, because MP1 runs into
+  triode with N1 near 1 V, so A rises and the pass falls back to 4.4 mA. The clamp is not involved (MNCL
+  is off from 40 ns on), and a clamp replica at MN5's channel length (MNC2 16u/1u) moved the time by
+  0.06 ns. Fix: a fifth tail unit (116 uA at tt). VCC then reaches 5% 27.9 ns after EN at slow_hot and
+  24.9 ns at tt, the LDO draws 0.97 mA at tt, and fast_cold keeps 66 degrees of phase margin with
+  7.2 dB of gain margin (91 MHz crossover).
+- **The dropout helper fell short on the current core.** At 2.7 V and slow_cold, with VREF raised by
+  0.5 V and 4 mA added to the core's 5.4 mA, G stopped at 0.32 V against MPD. Fix: MNXE and MNXB of
+  three 10 um fingers each. G then reaches 0.29 V with VCC 0.12 V below VDD, and the loop at fast_cold
+  keeps 65.6 degrees of phase margin.
