@@ -6,7 +6,7 @@ CELLS := aco_core aco_bias aco_ldo aco_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists gds typical test signoff check crossings detuned plots clean
+.PHONY: all netlists gds typical test signoff check crossings detuned ldo_start plots clean
 
 all: netlists
 
@@ -67,6 +67,10 @@ typical: netlists gds
 # the resonator 5% off at typical, outside CI (benches/detuned.toml)
 detuned: netlists gds
 	signoff sim benches/detuned.toml detuned --corner tt --out build/detuned
+
+# the rail's start at typical, outside CI (benches/ldo_start.toml)
+ldo_start: netlists gds
+	signoff sim benches/ldo_start.toml ldo_start --corner tt --out build/ldo_start
 
 # the datasheet's plots from the last whole sign-off run
 plots:

@@ -1,5 +1,5 @@
 AreaCoreOscillator rail start: the whole macro from a ramped supply, EN, the resonator off its line
-.param detune=1 with_dr=0 noise=0 trim_code=1
+.param detune=1 with_dr=0 noise=0 trim_code=2
 .include $ROOT/spice/aco_top.spice
 .include $ROOT/benches/board.inc
 xres line resonator
