@@ -10,6 +10,10 @@
 .param tsn=20p tns=5p kb=1.380649e-23
 * with the noise off, one sample a second: no sample breakpoints in the run
 .param tsrc={noise > 0.5 ? tsn : 1}
+* The noise sources start 30 ns after EN, when the rail and the core current are up (rows rail_up and
+* core_current_up). Until then the core has no gain, and its emitter sink sits saturated while VCC
+* rises: ngspice stopped there at a sample breakpoint with "timestep too small" (doc/failures.md).
+.param tquiet=60n
 .param trim0={trim_code - 2*floor(trim_code/2)} trim1={floor(trim_code/2) - 2*floor(trim_code/4)} trim2={floor(trim_code/4)}
 .csparam fres={fres}
 .csparam fdr={fres*detune}
@@ -60,7 +64,7 @@ rload load loadn 50
 * coincidence of two breakpoints ends the run with "timestep too small". Each held sample
 * passes a 5 ps RC (tns), so that the circuit sees a ramp, not a step: with bare steps ngspice
 * stopped at a sample time in the buffer's HBTs. At 6 GHz the RC takes 0.15 dB off the density.
-vnr2 nr2s 0 dc 0 trrandom(2 {tsrc} 1.3p 1 0)
+vnr2 nr2s 0 dc 0 trrandom(2 {tsrc} {tquiet+1.3p} 1 0)
 rnr2 nr2s nr2 1k
 cnr2 nr2 0 {tns/1k}
 bnload loadn 0 v = noise*v(nr2)*sqrt(2*kb*(temper+273.15)*50/tsn)

@@ -4,7 +4,7 @@ AreaCoreOscillator model check: the core's frequency on the resonator as one rai
 .include $ROOT/benches/resonator.inc
 * the start burst of burst.inc, here at 5 ns: no power-up before it
 .param tb0=5n tburst={30/fres} iburst=30m
-.param tsrc=1 kb=1.380649e-23 tsn=20p tns=5p
+.param tsrc=1 kb=1.380649e-23 tsn=20p tns=5p tquiet=0
 .csparam fres={fres}
 xres line resonator
 

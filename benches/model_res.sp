@@ -2,7 +2,7 @@ AreaCoreOscillator model input: the resonator on its line, as the core sees it a
 .param detune=1 with_dr=1 noise=0
 .include $ROOT/benches/wires.inc
 .include $ROOT/benches/resonator.inc
-.param fres=6e9 tsrc=1 kb=1.380649e-23 tsn=20p tns=5p
+.param fres=6e9 tsrc=1 kb=1.380649e-23 tsn=20p tns=5p tquiet=0
 * the line's DC path: the termination is DC-blocked, and the resonator alone has nothing else
 xres line resonator
 iport 0 line dc 0 ac 1

@@ -11,10 +11,10 @@ rout dr1 dr2 {1e-3 + with_dr*1e12}
 xth2 dr2 th2 tline50 td=20p
 cblk th2 term 4.7p
 rterm term termn 50
-vnr1 nr1s 0 dc 0 trrandom(2 {tsrc} 1.3p 1 0)
+vnr1 nr1s 0 dc 0 trrandom(2 {tsrc} {tquiet+1.3p} 1 0)
 rnr1 nr1s nr1 1k
 cnr1 nr1 0 {tns/1k}
-vnr3 nr3s 0 dc 0 trrandom(2 {tsrc} 1.3p 1 0)
+vnr3 nr3s 0 dc 0 trrandom(2 {tsrc} {tquiet+1.3p} 1 0)
 rnr3 nr3s nr3 1k
 cnr3 nr3 0 {tns/1k}
 bnterm termn 0 v = noise*v(nr1)*sqrt(2*kb*(temper+273.15)*50/tsn)

@@ -34,6 +34,14 @@ VB sources, that was not kept in the project; every other figure comes from a be
   the kick landed on an unbiased device. Fix: 10 pF (2.7 ohm at 6 GHz).
 - **"Timestep too small" at PWL corners.** The trrandom sources put breakpoints on a 5 ps grid that met the
   round-number PWL corners within rounding. Fix: a 1.3 ps delay on every trrandom source.
+- **"Timestep too small" in the emitter sink at a noise sample.** With the sink in the core, startup and
+  no_resonator stopped 9 to 16 ns after EN (39.4, 40.1 and 50.1 ns, each on a 20 ps sample of the noise
+  sources) in one of the sink's HBTs, while VCC was still below 20 mV and VB already up, so the sink sat
+  saturated with its collector near ground (startup and no_resonator at tt, the bias block of the time
+  and the new one). Gear integration stopped the same way at 45.6 ns; with the noise off, or with the
+  sources starting at 60 ns, the run went through. Fix: the sources start 30 ns after EN (tquiet in
+  benches/board.inc), once the rail and the core current are up (rows rail_up and core_current_up);
+  before that the core has no gain to grow from them.
 - **Reference pin at 19 V during the supply ramp.** An ideal 100 uA source into an unpowered chip has no
   compliance. Fix: the bench source loses its current within 0.2 V of the rail, as a real source on that
   rail would.
