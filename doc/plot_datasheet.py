@@ -38,7 +38,7 @@ def save(figure, name):
 def startup(spec):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True, dpi=100)
     for corner in CORNERS:
-        time, vout, _, vcc = measure.load_wrdata(run_file(spec, "startup", corner, "startup.txt"), count=3)
+        time, vout, _, vcc, _ = measure.load_wrdata(run_file(spec, "startup", corner, "startup.txt"), count=4)
         ends, envelope = measure.envelope(time, vout, F0)
         top.semilogy(ends * 1e9, np.maximum(envelope, 1e-5), label=corner)
         bottom.plot(time[::50] * 1e9, vcc[::50], label=corner)
