@@ -45,7 +45,9 @@ signoff: netlists gds
 	  signoff run signoff/$$config.toml | tee build/signoff_$$config.log; \
 	  tail -n 1 build/signoff_$$config.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
-	echo "== signoff/pending =="; cat signoff/pending; exit $$status
+	echo "== signoff/pending =="; cat signoff/pending; \
+	echo "== minutes of the whole-macro run folders =="; $(PYTHON) doc/bench_minutes.py build/signoff/aco/spec || status=1; \
+	exit $$status
 
 check: test signoff
 
