@@ -31,8 +31,8 @@ let vce_buf = v(xdut.xbuf.xc) - v(xdut.xbuf.e)
 let vce_ref = v(xdut.xbias.cr) - v(xdut.xbias.er)
 let vce_copy = v(xdut.xbias.cc) - v(xdut.xbias.ec)
 let vce_refbuf = v(xdut.xbias.cr2) - v(xdut.xbias.er2)
-* base current from the drop across RB (2 kohm nominal)
-let ib_core = (v(xdut.vb) - v(resp))/2k
+* base current from the drop across RB (1.4 kohm nominal)
+let ib_core = (v(xdut.vb) - v(resp))/1.4k
 let ic_core = i(lvssc) - i(vt0) - i(vt1) - i(vt2)
 let vcc_core = v(xdut.vcc) - v(vsscp)
 let viref = v(irefp)
