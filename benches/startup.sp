@@ -13,7 +13,8 @@ ven ven 0 pwl(0 0 30n 0 30.1n {vdd})
 .control
 set num_threads=1
 save v(load) v(loadn) v(xdut.c) v(xdut.xcore.e) v(xdut.vcc) v(resp) i(lvssc) i(vt0) i(vt1) i(vt2)
-tran 1p 500n 0 1p
+* 350 ns: the start-up row's 200 ns after EN and a settled window of 40 ns behind it, with margin
+tran 1p 350n 0 1p
 let vout = v(load) - v(loadn)
 let vce = v(xdut.c) - v(xdut.xcore.e)
 * the core's ground current less the trim pins' divider currents
