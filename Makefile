@@ -53,7 +53,7 @@ check: test signoff
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI (doc/crossings.md)
 CROSSINGS := ff_hot_low ss_bcs_cold ff_wcs_cold
-CROSSING_BENCHES := core_port ldo_loop bias_loop bias_mm osc
+CROSSING_BENCHES := model ldo_loop bias_loop bias_mm osc
 crossings: netlists gds
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \

@@ -258,9 +258,11 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
      - Growth from the thermal floor at G_eff 2.5 takes about 262 ns at slow_hot, and the rail's edge
        seeds only about 2 uV
      - major
-     - the EN edge rings the tank 36 dB below final (measured at tt); with the rail and the core current
-       up within 30 ns that ring grows instead of decaying
-     - startup at slow_hot with the bench's 100 ps EN edge and, outside CI, with a 10 ns edge
+     - the rail and the core current are up about 30 ns after EN (fast-rail LDO, soft-started bias),
+       so growth starts from the thermal floor at once; with a fast rail the EN edge's own ring was
+       about -116 dBV at the load, below the floor, so it seeds nothing
+     - startup at every corner (row startup: 160 ns at tt in the run of 61abadc; the slow corners and the
+       rail's sag in oscillation are in signoff/pending)
    * - Y2
      - An inductive X_dev at 6 GHz moves its zero crossing near 5.6 GHz, where R_dev is about -52 ohm
      - blocking
@@ -282,5 +284,6 @@ names are those of ``signoff/aco.toml``; a row still unmet is listed in ``signof
    * - Y5
      - th1 was steered on the 1 ps trapezoidal error, which reads the frequency about 118 ppm low
      - major
-     - th1 from the balance angles of the model, not from osc; osc held to 300 ppm at the 1 ps step
+     - th1 from the balance angles of the model, not from osc; osc held to 300 ppm at the 1 ps step (the
+       review's 0.5 ps check was not run)
      - model (loop_phase_balance_deg); osc (row frequency_centred)

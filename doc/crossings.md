@@ -4,6 +4,10 @@ Each block's shortest bench ran once, outside CI, at three corners where the ran
 `make crossings` (benches/crossings.toml, `signoff sim ... --samples 0`, runs in build/crossings/) on
 2026-12-23, with the extracted core and the schematics of the other blocks, th1 135 degrees.
 
+The figures below are from that run, on the first core (emitter resistor, two-bit bank) and its
+small-signal core_port bench, since replaced by the model bench. The crossings have not been rerun on the
+current core, bias and LDO; `make crossings` now runs the model bench in core_port's place.
+
 | corner | process | VDD | temp | passives, HBT | bondwire |
 |---|---|---|---|---|---|
 | ff_hot_low | ff | 2.7 V | 85 C | bcs | 0.8 |

@@ -461,3 +461,23 @@ LDO could be judged against the faster bias block before it exists.
   0.5 V and 4 mA added to the core's 5.4 mA, G stopped at 0.32 V against MPD. Fix: MNXE and MNXB of
   three 10 um fingers each. G then reaches 0.29 V with VCC 0.12 V below VDD, and the loop at fast_cold
   keeps 65.6 degrees of phase margin.
+
+## Whole macro with the second-cut bias and the fast-rail LDO
+
+- **The bias block's PTAT cell rectifies the core's 6 GHz.** Once the oscillation is large, VREF falls from
+  0.870 to 0.740 V, VB from 1.472 to 1.261 V, and with them VCC from 1.694 to 1.479 V and the core current
+  from 8.0 to 5.4 mA (a copy of startup at tt with the osc bench's burst and no noise, run to 200 ns outside
+  the sign-off). The LDO is not the cause: FB equals VREF within 1 mV and the pass gate sits at 2.2 V.
+  QA, the cell's two-unit side, carries about 100 mV peak to peak of 6 GHz across its base-emitter
+  junction and QB much less, so the cell's 57 mV VBE difference shrinks by about 15 mV and the PTAT
+  current by about 27%. The ripple reaches BI directly and not through VB: 10 pF from VB to VSS took VB's
+  ripple to 1 mV but left QA's at 99 mV and VCC at 1.508 V. A cap_cmim of 1 pF from BI to VSS in a copy of
+  the extracted bias took QA's ripple to 24 mV, VCC to 1.675 V and the core current to 7.69 mA (0.3 pF:
+  48 mV, 1.648 V, 7.37 mA). Not yet in the block: with RF (5.3 kohm) it puts a pole near 30 MHz in the
+  bias loop, whose phase margin and VREF's start then need their own runs, and the drawn bias must
+  follow. In the sign-off run of 61abadc the macro settled with 2.4 to 4.5 mA in the core and VCC 1.24 to
+  1.45 V (osc), and the output power missed the row at slow_cold and fast_cold.
+- **The stall moved to the oscillation.** With the noise sources starting 30 ns after EN, startup at tt
+  stopped at 402.3 ns on a noise sample, where the core's VCE peaks and the sink's VCE bottoms out near
+  0.25 V, at the edge of saturation. startup now runs to 350 ns; in the sign-off run of 61abadc it still
+  stopped at fast_cold.
