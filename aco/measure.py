@@ -123,14 +123,19 @@ def dbc(harmonic, fundamental):
 
 # START-UP
 
-def envelope(time, value, f0):
-    """Peak-to-peak amplitude over each whole period, at the period's end time."""
+def period_slots(time, value, f0):
+    """Whole periods of f0 from the first sample: their edges, each sample's period and whether it is whole."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     check(time, value)
     edges = np.arange(time[0], time[-1], 1.0 / f0)
     slot = np.searchsorted(edges, time, side="right") - 1
-    full = slot < edges.size - 1
+    return time, value, edges, slot, slot < edges.size - 1
+
+
+def envelope(time, value, f0):
+    """Peak-to-peak amplitude over each whole period, at the period's end time."""
+    time, value, edges, slot, full = period_slots(time, value, f0)
     high = np.full(edges.size - 1, -np.inf)
     low = np.full(edges.size - 1, np.inf)
     np.maximum.at(high, slot[full], value[full])
@@ -157,12 +162,7 @@ def settle_time(time, amplitude, final, tolerance_db=1.0, start=0.0):
 
 def period_mean(time, value, f0):
     """Mean over each whole period of f0, at the period's end time: a rail without its RF ripple."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    check(time, value)
-    edges = np.arange(time[0], time[-1], 1.0 / f0)
-    slot = np.searchsorted(edges, time, side="right") - 1
-    full = slot < edges.size - 1
+    time, value, edges, slot, full = period_slots(time, value, f0)
     if edges.size < 3:
         raise WaveformError("too few periods for a mean")
     weight = np.gradient(time)
