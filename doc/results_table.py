@@ -20,7 +20,7 @@ ROWS = (
     ("frequency error (frequency, frequency_centred)", "<= 1000, 300 ppm", "osc", "freq_error_ppm", 0),
     ("signed offset from the resonance", "", "osc", "freq_offset_ppm", 0),
     ("output power (output_power)", ">= -8 dBm", "osc", "pout_dbm", 2),
-    ("supply power (supply_power, tt)", "<= 63 mW", "osc", "power_mw", 1),
+    ("supply power in the settled oscillation (supply_power, tt)", "<= 63 mW", "osc", "power_mw", 1),
     ("highest mean VCE (vce)", "<= 1.6 V", "osc", "vce_max_v", 2),
     ("core current", "", "osc", "icore_ma", 2),
     ("VCC in oscillation", "", "osc", "vcc_v", 3),

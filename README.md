@@ -74,7 +74,7 @@ value. Every unmet row is in signoff/pending with its analysis.
 | frequency error (frequency, frequency_centred) | <= 1000, 300 ppm | 84 | 226 | 267 | 56 | osc |
 | signed offset from the resonance |  | -84 | -226 | -267 | 56 | osc |
 | output power (output_power) | >= -8 dBm | -7.80 | -10.20 | -5.58 | -10.33 | osc |
-| supply power (supply_power, tt) | <= 63 mW | 42.0 | 30.7 | 34.6 | 46.5 | osc |
+| supply power in the settled oscillation (supply_power, tt) | <= 63 mW | 42.0 | 30.7 | 34.6 | 46.5 | osc |
 | highest mean VCE (vce) | <= 1.6 V | 0.96 | 1.00 | 0.90 | 1.01 | osc |
 | core current |  | 3.45 | 2.37 | 4.46 | 2.77 | osc |
 | VCC in oscillation |  | 1.313 | 1.276 | 1.454 | 1.242 | osc |
@@ -96,10 +96,11 @@ value. Every unmet row is in signoff/pending with its analysis.
 | core current spread, sigma/mean over 30 samples (bias_mismatch, tt) | <= 2% | 9.42% | | | | bias_mm |
 
 The macro starts and settles near the resonance at every corner that ran (84 to 267 ppm low, 56 ppm high at
-fast_cold), but once the oscillation is large the bias block's PTAT cell rectifies the core's 6 GHz, which
-pulls VB, VREF and with them VCC and the core current down (doc/failures.md, "Whole macro with the
-second-cut bias and the fast-rail LDO"). That one fault sets the output power, rail and core-current rows
-that are missed; a 1 pF decap on the cell's base node is the fix found and is not yet in the block.
+fast_cold), but with the bias block's schematic, once the oscillation is large, its PTAT cell rectifies the
+core's 6 GHz, which pulls VB, VREF and with them VCC and the core current down (doc/failures.md, "Whole
+macro with the second-cut bias and the fast-rail LDO"). That one fault sets the output power, rail and
+core-current rows that are missed with the schematic; a 1 pF decap on the cell's base node is the fix
+found and is not yet in the block.
 
 ## Bench minutes
 

@@ -71,6 +71,9 @@ the codes of benches/trim_codes.toml: 2 at tt, 0 at slow_cold and slow_hot, 7 at
 Over the four corners of the sign-off: tt (3.3 V, 27 C), slow_cold and slow_hot (ss with wcs passives and
 HBT, 2.7 V, -40 and 85 C, bond wires +20%) and fast_cold (ff with bcs, 3.6 V, -40 C, bond wires -20%).
 A dash is a figure that the run did not give; signoff/pending holds each such row with its reason.
+The whole-macro rows are taken with the bias block's schematic. The drawn bias block, which ships, is not
+yet in the macro's sign-off, and its extracted capacitance on the PTAT cell changes the state that the
+oscillation settles in.
 
 | figure (row) | limit | tt | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
@@ -82,7 +85,7 @@ A dash is a figure that the run did not give; signoff/pending holds each such ro
 | frequency error (frequency, frequency_centred) | <= 1000, 300 ppm | 84 | 226 | 267 | 56 | osc |
 | signed offset from the resonance |  | -84 | -226 | -267 | 56 | osc |
 | output power (output_power) | >= -8 dBm | -7.80 | -10.20 | -5.58 | -10.33 | osc |
-| supply power (supply_power, tt) | <= 63 mW | 42.0 | 30.7 | 34.6 | 46.5 | osc |
+| supply power in the settled oscillation (supply_power, tt) | <= 63 mW | 42.0 | 30.7 | 34.6 | 46.5 | osc |
 | highest mean VCE (vce) | <= 1.6 V | 0.96 | 1.00 | 0.90 | 1.01 | osc |
 | core current |  | 3.45 | 2.37 | 4.46 | 2.77 | osc |
 | VCC in oscillation |  | 1.313 | 1.276 | 1.454 | 1.242 | osc |
@@ -102,6 +105,9 @@ A dash is a figure that the run did not give; signoff/pending holds each such ro
 | LDO phase margin (ldo_phase_margin) | >= 45 deg | 64.4 | 69.5 | 63.9 | 61.1 | ldo_loop |
 | bias loop phase margin (bias_phase_margin) | >= 45 deg | 75.4 | 74.3 | 77.0 | 75.1 | bias_loop |
 | core current spread, sigma/mean over 30 samples (bias_mismatch, tt) | <= 2% | 9.42% | | | | bias_mm |
+
+Before the oscillation builds up, the core draws its quiescent 8 mA, so the macro draws more than in
+oscillation.
 
 ## Phase noise estimate
 
@@ -145,14 +151,14 @@ The curves come from doc/plot_datasheet.py and doc/plot_layout.py run on the sam
 
 ## Limits not met
 
-The oscillator starts at every corner that ran and settles near the resonance (84 to 267 ppm low at
-tt, slow_cold and slow_hot, 56 ppm high at fast_cold; osc), but the output power, the rail and the core
-current miss their rows. Once the oscillation is large, the bias block's PTAT cell rectifies the core's
-6 GHz on its base node, so VB and VREF fall, and with them VCC (1.24 to 1.45 V against about 1.7 V before
-the oscillation) and the core current (2.4 to 4.5 mA against 8 mA). A 1 pF decap on that node held VCC at
-1.675 V at tt in a copy of the block, and is the next change. Start-up misses its row at the slow corners
-(258 and 287 ns), the start gain at slow_hot and the angle turn at fast_cold miss theirs because the
-second-cut bias sets VB away from the values that the board was chosen with, and the core current's
-mismatch spread is 9.4% against 2%. Two benches stopped at a noise sample in the core's emitter sink
-(startup at fast_cold, no_resonator at the slow corners). signoff/pending holds each row with its analysis,
-and doc/failures.md the attempts.
+The oscillator starts at every corner that ran and settles near the resonance (84 to 267 ppm low at tt,
+slow_cold and slow_hot, 56 ppm high at fast_cold; osc), but with the bias block's schematic the output
+power, the rail and the core current miss their rows. Once the oscillation is large, the schematic's PTAT
+cell rectifies the core's 6 GHz on its base node, so VB and VREF fall, and with them VCC (1.24 to 1.45 V
+against about 1.7 V before the oscillation) and the core current (2.4 to 4.5 mA against 8 mA). A 1 pF decap
+on that node held VCC at 1.675 V at tt in a copy of the block, and is the next change. Start-up misses its
+row at the slow corners (258 and 287 ns), the start gain at slow_hot and the angle turn at fast_cold miss
+theirs because the second-cut bias sets VB away from the values that the board was chosen with, and the core
+current's mismatch spread is 9.4% against 2%. Two benches stopped at a noise sample in the core's emitter
+sink (startup at fast_cold, no_resonator at the slow corners). signoff/pending holds each row with its
+analysis, and doc/failures.md the attempts.
