@@ -106,8 +106,8 @@ oscillation settles in.
 | bias loop phase margin (bias_phase_margin) | >= 45 deg | 75.4 | 74.3 | 77.0 | 75.1 | bias_loop |
 | core current spread, sigma/mean over 30 samples (bias_mismatch, tt) | <= 2% | 9.42% | | | | bias_mm |
 
-Before the oscillation builds up, the core draws its quiescent 8 mA, so the macro draws more than in
-oscillation.
+Before the oscillation builds up, the core draws its quiescent 8 mA (8.05 mA at tt without the resonator,
+no_resonator in the same run), so the macro draws more than in oscillation.
 
 ## Phase noise estimate
 
