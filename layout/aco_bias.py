@@ -338,7 +338,9 @@ for name, width, length, fingers, gate, drain, source in NMOS:
             x += PITCH_X
         for ring_y in (hy + RING_Y[0] + RING_WIDTH / 2, hy + RING_Y[1] - RING_WIDTH / 2):
             ring_contacts(cells[0] + RING_X[0], cells[-1] + RING_X[1], ring_y)
-        box("Metal1", cells[0] + RING_X[0], hy + RING_Y[0], cells[0] + RING_X[0] + 0.5, n_edge - 2.0)
+        # the ring's lower strip sits 0.2 um above the row's VSS tap bar: Metal1 fills the gap over the
+        # ring's length, as a notch that narrow beside lines wider than 0.3 um breaks M1.e
+        box("Metal1", cells[0] + RING_X[0], hy + RING_Y[0], cells[-1] + RING_X[1], n_edge - 2.0)
         x = cells[-1] + RING_X[1] + HBT_GAP
         n_groups.append([x, None])
         continue

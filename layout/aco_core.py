@@ -266,7 +266,8 @@ box("Metal1", sink_xs[0] - 0.975, base_row[0], qr_x + 1.6, base_row[1])
 for side in (-1, 1):
     box("Metal1", qr_x + side * 1.2, base_row[0], qr_x + side * 1.6, sink_y + 1.25)
 box("Metal1", qr_x - 1.6, sink_y + 1.01, qr_x + 1.6, sink_y + 1.25)
-vt_stack = (sink_xs[-2] + 1.15, sink_y - 2.4, qr_x - 1.2, sink_y - 0.5)
+# its left edge 0.275 um from the QT emitter strap's Metal2 (M2.e: 0.24 um beside lines wider than 0.39 um)
+vt_stack = (sink_xs[-2] + 1.2, sink_y - 2.4, qr_x - 1.2, sink_y - 0.5)
 stack(*vt_stack, "Metal1", "TopMetal1")
 
 # RT under the QTs and RR under QR, side by side, both VSSC ends on one Metal1 bar

@@ -137,6 +137,11 @@ DRC, LVS, extraction and its own row; the core's planted layout fault) and on si
 macro, the model and the planted LDO fault). It then prints signoff/pending and the minutes of each
 whole-macro run folder. CI (`.ci/run`) installs what these use and calls `make check`.
 
+The sign-off's DRC does not report a space under the kit's wide-line rules M1.e and Mn.e (a notch of one
+Metal1 line, and two Metal2 lines, both found in these layouts, passed it). tests/wide_space.py checks
+M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5, notches included, with the kit's values; pytest runs it
+on each drawn block and on a case with one break of M1.e and one of M2.e (tests/cases/wide_space_case.py).
+
 `signoff` is a tool that this project needs and does not contain. It is installed on the machine
 (`signoff help`). Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, with its reason.
@@ -162,6 +167,6 @@ SG13G2 kit under PDK_ROOT as installed on the machine.
 | aco/trim.py | the balance criterion and the trim table; runs each whole-macro deck at its corner's code |
 | aco/settle.py | an operating point from a pseudo-transient pass, then Newton from its node voltages (ldo_loop, the model's rails) |
 | aco/model.py | the describing-function model and the model bench |
-| tests/ | pytest on the measurements, the trim pick, the settling pass and the model; tests/faults/ the planted faults |
+| tests/ | pytest on the measurements, the trim pick, the settling pass, the model and the drawn blocks' wide-line spaces (wide_space.py); tests/faults/ the planted faults |
 | signoff/ | aco.toml (whole macro), one configuration for each drawn block, the locked limits copy and the pending list |
 | doc/ | datasheet, design review table (design_review.rst), design failures, crossings, the plots with their generators, bench_minutes.py |

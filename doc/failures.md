@@ -193,8 +193,14 @@ on, its mean VCE held at 0.95 V, so that the core itself is judged and not the f
 
 ## Drawn core, second cut
 
-The second cut (emitter sink in place of RE, three-bit bank) passed DRC and LVS at its first run, so
-no rule or connection needed a mend. The note below is on what its wiring does to the core.
+The second cut (emitter sink in place of RE, three-bit bank) passed the sign-off's DRC and LVS at its
+first run. One space under the kit's wide-line rule M2.e, which the sign-off's DRC does not report, was
+mended later (the first note below). The second note is on what its wiring does to the core.
+
+- **The VT stack's Metal2 stood 0.225 um from a QT emitter strap** (M2.e: 0.24 um beside Metal2 wider
+  than 0.39 um over a run of more than 1.0 um). The stack (3.45 um wide) and the strap (1.85 um) ran
+  side by side for 1.9 um. Fix: the stack's left edge 0.05 um further right, 0.275 um from the strap.
+  tests/test_layout.py checks the wide-line rules on each drawn block.
 
 - **The wiring takes 7.5 ohm of R_dev at tt.** core_alone at tt (VB 1.52 V behind 200 ohm) gives
   -48.0 ohm on the schematic core, -47.2 ohm on the extracted devices without their wiring capacitance
@@ -400,6 +406,10 @@ bias_alone at the four corners unless another bench is named.
   (240 um pair, 32 um NMOS mirror over 5.2 kohm) brings the MOS share to 2.9%, but VB then overshoots by
   12 to 16%. Not fixed: a larger VBE difference (IA above IB, or more QB units per QA unit) and an
   amplifier with less than 0.5 mV of offset are both needed.
+- **QRB's ring left a 0.2 um notch on Metal1 above the NMOS row's VSS tap bar** (M1.e: 0.22 um beside
+  Metal1 wider than 0.3 um over a run of more than 1.0 um). The ring's lower strip (0.5 um) and the tap
+  bar (0.6 um) were one VSS shape, joined at the ring's left end, with a 0.2 um gap between them over
+  5.8 um; the sign-off's DRC does not report it. Fix: Metal1 fills the gap over the ring's length.
 
 ## LDO, fast rail
 
