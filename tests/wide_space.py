@@ -10,9 +10,11 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+from kit import LAYERS  # noqa: E402
+
 RULES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
-METALS = {"Metal1": ((8, 0), "M1"), "Metal2": ((10, 0), "Mn"), "Metal3": ((30, 0), "Mn"),
-          "Metal4": ((50, 0), "Mn"), "Metal5": ((67, 0), "Mn")}
+METALS = {"Metal1": "M1", "Metal2": "Mn", "Metal3": "Mn", "Metal4": "Mn", "Metal5": "Mn"}   # the rules' keys
 
 
 def main():
@@ -25,8 +27,8 @@ def main():
         return 2
     dbu = layout.dbu
     found, checked = 0, 0
-    for metal, (number, key) in METALS.items():
-        shapes = pya.Region(top.begin_shapes_rec(layout.layer(*number))).merged()
+    for metal, key in METALS.items():
+        shapes = pya.Region(top.begin_shapes_rec(layout.layer(*LAYERS[metal]))).merged()
         name = metal.replace("Metal", "M")
         for rule in ("e", "f"):
             space = round(rules[f"{key}_{rule}"] / dbu)
@@ -39,7 +41,7 @@ def main():
                 runs = []
                 for edge in (pair.first, pair.second):
                     if edge.dx() != 0 and edge.dy() != 0:
-                        print(f"{name}.{rule}: an edge at 45 degrees or other, not judged: {edge}")
+                        print(f"{cell}: {name}.{rule}: an edge at 45 degrees or other, not judged: {edge}")   # noqa: F821
                         return 2
                     # the part of this edge that bounds a wide part of the line
                     touch = pya.Edges([edge]).extended(0, 0, 2, 2, False) & wide

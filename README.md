@@ -137,8 +137,8 @@ DRC, LVS, extraction and its own row; the core's planted layout fault) and on si
 macro, the model and the planted LDO fault). It then prints signoff/pending and the minutes of each
 whole-macro run folder. CI (`.ci/run`) installs what these use and calls `make check`.
 
-The sign-off's DRC does not report a space under the kit's wide-line rules M1.e and Mn.e (a notch of one
-Metal1 line, and two Metal2 lines, both found in these layouts, passed it). tests/wide_space.py checks
+The sign-off's DRC does not report every space under the kit's wide-line rules M1.e and Mn.e: a 0.2 um
+notch of one Metal1 line and a 0.225 um space between two Metal2 lines pass it. tests/wide_space.py checks
 M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5, notches included, with the kit's values; pytest runs it
 on each drawn block and on a case with one break of M1.e and one of M2.e (tests/cases/wide_space_case.py).
 
